@@ -1,0 +1,83 @@
+NOTIS bandgap loop gain at PG by Tian's method
+Vdd vdd 0 {vdd}
+Rsupply vdd vddi 10
+
+* The macro as in circuits/notis.spice, with the loop opened between the
+* op-amp output (pgo) and PG by a zero-valued series voltage probe and a
+* zero-valued shunt current probe. Keep it in step with the top cell.
+xbgr vddi 0 pg va vb vref vptat ibop notis_bgr
+xopamp vddi 0 vb va pgo ibop notis_opamp
+xstart vddi 0 pg vref notis_startup
+xladder vref 0 tsh tsl twh twl notis_ladder
+xshdn vddi 0 vptat tsh tsl shdn pg notis_comp
+xwarn vddi 0 vptat twh twl warn pg notis_comp
+Cw_pg pg 0 100f
+Cw_vptat vptat 0 60f
+Cw_vref vref 0 40f
+Cw_va va 0 20f
+Cw_vb vb 0 20f
+Cw_ibop ibop 0 20f
+Cw_tsh tsh 0 20f
+Cw_tsl tsl 0 20f
+Cw_twh twh 0 20f
+Cw_twl twl 0 20f
+
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+Vload vload 0 {vdd}
+xload_warn warn 0 0 vload vload warn_n sky130_fd_sc_hd__inv_1
+xload_shdn shdn 0 0 vload vload shdn_n sky130_fd_sc_hd__inv_1
+Cload_warn warn 0 20f
+Cload_shdn shdn 0 20f
+
+* PROBES
+.param probe_v=1 probe_i=0 step_a=0
+Vprobe pg pgo dc 0 ac {probe_v}
+Iprobe 0 pg dc 0 ac {probe_i} pulse(0 {step_a} 20u 10n 10n 1 2)
+
+.save v(pg) i(vprobe) v(vref)
+
+.control
+* voltage injection, then current injection
+ac dec 20 10 100meg
+alterparam probe_v = 0
+alterparam probe_i = 1
+reset
+ac dec 20 10 100meg
+
+let i1 = ac1.i(vprobe)
+let v1 = ac1.v(pg)
+let i2 = ac2.i(vprobe)
+let v2 = ac2.v(pg)
+let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+let loop_db = db(loop_gain)
+let loop_phase = 180 * cph(loop_gain) / pi
+let dc_gain = real(loop_gain[0])
+echo loop gain at 10 Hz $&dc_gain
+
+* a loop that starts with negative gain is positive feedback
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac crossover_phase find loop_phase at=crossover_hz
+let margin = 180 + crossover_phase
+if dc_gain lt 1
+  echo positive feedback or no loop gain at low frequency
+  let margin = 0
+end
+echo crossover $&crossover_hz Hz
+echo phase_margin_deg = $&margin
+
+* current step on PG, the cross-check on the margin
+alterparam probe_v = 0
+alterparam probe_i = 0
+alterparam step_a = 20n
+reset
+tran 0.05u 80u
+meas tran vref_before find v(vref) at=19u
+meas tran vref_after find v(vref) at=80u
+meas tran vref_peak max v(vref) from=20u to=80u
+meas tran vref_dip min v(vref) from=20u to=80u
+let rise = vref_peak - vref_before
+let fall = vref_before - vref_dip
+let settled_shift = vref_after - vref_before
+echo 20 nA step on PG: reference peaks $&rise V above and $&fall V below, settles $&settled_shift V away
+.endc
+.end

@@ -1,0 +1,23 @@
+* NOTIS MACRO, SUPPLY IMPEDANCE AND FLAG LOADS
+.include circuits/notis.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+xdut vddi 0 warn shdn notis
+Rsupply vdd vddi 10
+
+* Each flag drives a kit inverter and 20 fF of routing. The inverters have a supply
+* of their own so that the macro's current is read alone.
+Vload vload 0 {vdd}
+xload_warn warn 0 0 vload vload warn_n sky130_fd_sc_hd__inv_1
+xload_shdn shdn 0 0 vload vload shdn_n sky130_fd_sc_hd__inv_1
+Cload_warn warn 0 20f
+Cload_shdn shdn 0 20f
+
+* The kit's res_xhigh_po lets the solver settle on a false operating point (VREF
+* thousands of volts below ground) or overflow. These starting guesses, near the
+* typical corner at 27 C, bring Newton straight to the real one.
+.nodeset v(xdut.pg)=0.6 v(xdut.vref)=1.12 v(xdut.va)=0.68 v(xdut.vb)=0.68 v(xdut.vptat)=0.5
+.nodeset v(xdut.ibop)=0.58 v(xdut.xbgr.e2)=0.51 v(xdut.xbgr.e3)=0.57
+.nodeset v(xdut.tsh)=0.62 v(xdut.tsl)=0.61 v(xdut.twh)=0.58 v(xdut.twl)=0.57
+.nodeset v(xdut.xladder.top_fine)=0.64 v(xdut.xladder.base_fine)=0.55
+.nodeset v(xdut.xopamp.first)=0.55 v(xdut.xopamp.mirror)=0.56 v(xdut.xopamp.pbias)=1.49 v(xdut.xopamp.tail)=1.04

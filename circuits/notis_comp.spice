@@ -1,0 +1,36 @@
+.subckt notis_comp VDD VSS IN REFH REFL OUT BIASP
+
+* INPUT PAIR
+* The pair sits in its own n-well tied to the tail, which saves the body effect on VSG
+* and keeps the tail saturated at 1.62 V with inputs up to 0.68 V.
+XMTAIL tail BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; 0.7 uA from the core mirror
+XMIN left IN tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 360 um2 for 0.8 mV offset
+XMREF stage1 ref tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* MIRROR LOAD
+XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair
+XMLOAD stage1 left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* GAIN STAGE
+XMGAIN stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=5 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; set for under 0.1 mV systematic offset
+XMSOURCE stage2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+
+* OUTPUT AND ITS INVERSE
+XMOUTP OUT stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOUTN OUT stage2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOUTBP outb OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMOUTBN outb OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* TAP SELECT
+* Both gates of each switch come from OUT and outb, so a state set on OUT fixes the tap.
+XSHN REFH outb ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSHP REFH OUT ref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSLN REFL OUT ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSLP REFL outb ref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* WIRE LOADS
+CWSTAGE1 stage1 VSS 10f ; wire load
+CWSTAGE2 stage2 VSS 10f ; wire load
+CWREF ref VSS 20f ; wire load
+CWOUT OUT VSS 20f ; wire load
+.ends

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and each
+fault below was worked through a concrete case. The table keeps the failing case, its
+severity, the fix taken, and the bench, test or run that covers it now. A run that does
+not exist yet is named as not built.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The 2 MOhm ladder loads VREF to about 1.107 V. Taps set from an unloaded 1.2 V put the
+       trips near 74 C and 51 C.
+     - Breaks every trip row
+     - Taps are counted from VREF as simulated with the ladder attached. The trip equation
+       carries the ladder's load on R2.
+     - ``bgr_block`` prints VREF with the ladder at five temperatures; ``trip`` at every corner.
+   * - R2
+     - With the node-A path taken as the negative one, the return ratio is positive and the
+       core latches near VDD.
+     - Breaks every row
+     - INP = VB and INN = VA, with the op-amp output rising with INP.
+     - ``loop`` reports a phase margin of 0 when the loop gain at 10 Hz is not positive.
+       The swapped inputs as a planted fault are not built yet.
+   * - R3
+     - A 2 uA second stage puts the PG pole at 0.24 MHz and leaves 35 to 48 degrees.
+     - Breaks the phase margin row
+     - Second stage at 10 uA, Cc of 20 pF with a nulling resistor.
+     - ``loop`` and ``startup`` at every corner.
+   * - R4
+     - A voltage injection alone reads a 49 degree loop as 67 degrees.
+     - False pass
+     - Tian's method at PG, a voltage and a current injection.
+     - ``loop``, with a 20 nA current step on PG printed beside the margin.
+   * - R5
+     - A pfet_01v8 comparator pair leaves its tail no headroom at ss, 1.62 V, 105 C.
+     - Breaks the slow-corner trips
+     - pfet_01v8_lvt pair, WL of at least 330 um2 per device.
+     - ``comp_block`` at tt, slow and fast, 1.62 V and 1.98 V.
+   * - R6
+     - With inputs at 0.815 V at ss, -40 C, 1.62 V the op-amp tail keeps 0.05 V to 0.14 V.
+     - Risks start-up and margin at slow
+     - Pair at W/L of 25 or more, lvt tail at W/L of 50 or more, biased from IB.
+     - ``opamp_block`` at slow prints the tail's VDS minus VDSAT.
+   * - R7
+     - PG sits at 0.2 V to 0.33 V at the slow corner.
+     - Risks loop gain at slow
+     - Second-stage NMOS sized for a VDSAT under 0.1 V at 10 uA.
+     - ``opamp_block`` at slow prints the second stage's VDS minus VDSAT.
+   * - R8
+     - A failed operating point starts both flags high and every rising step reads tripped.
+     - Wrong trips with no error
+     - Each step prints the flag at t = 0 and at the end and VREF at t = 0. The trip
+       extraction rejects a wrong start, an end near neither rail and a range whose ends agree.
+     - ``tests/test_trips.py`` with the wrong-start, mid-rail and both-ends cases.
+   * - R9
+     - A tap gate driven from an inner node gives a second DC solution with REF 4.1 mV off
+       the tap.
+     - Hysteresis near 0 C
+     - Both switch controls come from OUT and its inverter. Each step holds OUT, its inverse
+       and REF, and is rejected if REF starts more than 1 mV from the tap.
+     - ``comp_block`` state-started check; ``tests/test_trips.py`` REF-off-tap case.
+   * - R10
+     - The start-up bench compares a flag with its own final value.
+     - False pass
+     - Settled VREF from an operating point at the corner, each flag against the state that
+       its temperature requires, 150 us run, and a failure if VREF still moves by 0.1 % in
+       the last 20 us.
+     - ``startup`` at every corner. The planted comparator fault is not built yet.
+   * - R11
+     - Reset to the deasserted state releases DRIVER_OFF for 2 us at 125 C.
+     - Breaks the logic bench
+     - Synchronisers and filters reset to the asserted state.
+     - Not built yet (logic).
+   * - R12
+     - The logic never runs with the transistors.
+     - Requirement unmet
+     - The logic runs beside the transistors in the top bench through d_cosim.
+     - Not built yet (logic). ``top`` judges WARN and SHDN only for now.
+   * - R13
+     - Device lengths above the model bins stop ngspice.
+     - Breaks netlisting
+     - L of at most 20 um per device, longer devices as series stacks.
+     - Every bench at tt.
+   * - R14
+     - The mismatch budget left out the pnp XTI draw, M1/M2 and the op-amp load.
+     - Risks the mismatch rows
+     - Budget restated with 1.65 C RSS.
+     - The 30-sample mismatch rows of ``trip``.
+   * - R15
+     - The CPU estimate left out trim and the extracted re-runs.
+     - Risks the 30-minute CI aim
+     - Restated as about 100 CPU minutes.
+     - CI prints its own run time.
