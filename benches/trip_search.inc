@@ -6,11 +6,12 @@
 Vdd vdd 0 {vsupply}
 .include benches/notis_dut.inc
 
-* Each transient starts with the flag, its inverse and the selected tap held
-* by .ic, so that the comparator starts in a known state on a known tap.
-.param ic_shdn=0 ic_shdn_b=1.8 ic_shdn_ref=0.6 ic_warn=0 ic_warn_b=1.8 ic_warn_ref=0.57
-.ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(xdut.xshdn.ref)={ic_shdn_ref}
-.ic v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b} v(xdut.xwarn.ref)={ic_warn_ref}
+* Each transient starts with both flags and their inverses held by .ic, so that
+* each comparator starts in a known state on a known tap. REF is not held: with
+* OUT and its inverse fixed, the operating point puts REF on the selected tap,
+* and every step prints REF against the tap.
+.param ic_flag=0 ic_inverse=1.8
+.ic v(shdn)={ic_flag} v(xdut.xshdn.outb)={ic_inverse} v(warn)={ic_flag} v(xdut.xwarn.outb)={ic_inverse}
 
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.xshdn.ref) v(xdut.xwarn.ref)
@@ -36,109 +37,106 @@ let stop = transient_us * 1e-6
 set stop = $&stop
 
 foreach supply $supplies
-foreach flag $flags
 foreach direction $directions
 
-  * tap and starting state of this search
-  strcmp warning $flag "shdn"
+  * starting state of every step in this direction
   strcmp falling $direction "rise"
-  if $warning = 0
-    set upper = tsh
-    set lower = tsl
-  else
-    set upper = twh
-    set lower = twl
-  end
   if $falling = 0
-    set tap_node = $upper
     set start_level = 0
   else
-    set tap_node = $lower
     set start_level = $supply
   end
+  let inverse = $supply - $start_level
   alterparam vsupply = $supply
+  alterparam ic_flag = $start_level
+  alterparam ic_inverse = $&inverse
+  reset
 
-  set low = $range_low
-  set high = $range_high
-  set count = 0
-  while $count lt $bisections + 2
-
-    * range ends first, then halves
-    if $count = 0
-      set celsius = $range_low
+  foreach flag $flags
+    strcmp warning $flag "shdn"
+    if $warning = 0
+      set upper = tsh
+      set lower = tsl
     else
-      if $count = 1
-        set celsius = $range_high
-      else
-        let middle = ($low + $high) / 2
-        set celsius = $&middle
-      end
+      set upper = twh
+      set lower = twl
     end
-
-    * settled reference and taps without any held node
-    * Each operating point starts afresh from the deck's guesses, because one started
-    * from the previous transient can land on a false solution of the kit's resistors.
-    reset
-    option temp = $celsius
-    op
-    let vref_settled = v(xdut.vref)
-    let tap = v(xdut.{$tap_node})
-    set vref_settled = $&vref_settled
-    set tap = $&tap
-    let inverse = $supply - $start_level
-
-    * both comparators start in this search's state
-    alterparam ic_shdn = $start_level
-    alterparam ic_warn = $start_level
-    alterparam ic_shdn_b = $&inverse
-    alterparam ic_warn_b = $&inverse
     if $falling = 0
-      let shdn_tap = v(xdut.tsh)
-      let warn_tap = v(xdut.twh)
+      set tap_node = $upper
     else
-      let shdn_tap = v(xdut.tsl)
-      let warn_tap = v(xdut.twl)
+      set tap_node = $lower
     end
-    alterparam ic_shdn_ref = $&shdn_tap
-    alterparam ic_warn_ref = $&warn_tap
-    reset
-    option temp = $celsius
-    tran 0.1u $stop
 
-    let out = v({$flag})
-    let last = length(out) - 1
-    let out_end = out[last]
+    set low = $range_low
+    set high = $range_high
+    set count = 0
+    while $count lt $bisections + 2
 
-    * a flag still between the rails is run once more, ten times longer
-    if (out_end gt 0.1 * $supply) and (out_end lt 0.9 * $supply)
-      echo flag at $&out_end V after the short run, run again for ten times as long
-      let long_stop = 10 * $stop
-      set long_stop = $&long_stop
-      tran 0.5u $long_stop
+      * range ends first, then halves
+      if $count = 0
+        set celsius = $range_low
+      else
+        if $count = 1
+          set celsius = $range_high
+        else
+          let middle = ($low + $high) / 2
+          set celsius = $&middle
+        end
+      end
+
+      * settled reference and tap at this temperature
+      * An operating point started from a transient at another temperature can land
+      * on a false solution of the kit's resistors, so an implausible one is found
+      * again from the deck's guesses. The transient then starts from it.
+      option temp = $celsius
+      op
+      let plausible = (v(xdut.vref) gt 0.9) and (v(xdut.vref) lt 1.4)
+      if plausible = 0
+        echo false operating point at $celsius C, VREF $&v(xdut.vref) V, found again
+        reset
+        option temp = $celsius
+        op
+      end
+      let vref_settled = v(xdut.vref)
+      let tap = v(xdut.{$tap_node})
+      set vref_settled = $&vref_settled
+      set tap = $&tap
+
+      tran 0.1u $stop
       let out = v({$flag})
       let last = length(out) - 1
       let out_end = out[last]
-    end
-    let out_start = out[0]
-    let vref_start = v(xdut.vref)[0]
-    let ref_start = v(xdut.x{$flag}.ref)[0]
-    echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap
 
-    * ending high is the hot side in both directions
-    let ended_high = out_end gt $supply / 2
-    if $count gt 1
-      if ended_high gt 0
-        set high = $celsius
-      else
-        set low = $celsius
+      * a flag still between the rails is run once more, ten times longer
+      if (out_end gt 0.1 * $supply) and (out_end lt 0.9 * $supply)
+        echo flag at $&out_end V after the short run, run again for ten times as long
+        let long_stop = 10 * $stop
+        set long_stop = $&long_stop
+        tran 0.5u $long_stop
+        let out = v({$flag})
+        let last = length(out) - 1
+        let out_end = out[last]
       end
-    end
-    let next = $count + 1
-    set count = $&next
-  end
-  echo search $flag $direction $supply done
+      let out_start = out[0]
+      let vref_start = v(xdut.vref)[0]
+      let ref_start = v(xdut.x{$flag}.ref)[0]
+      echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap
 
-end
+      * ending high is the hot side in both directions
+      let ended_high = out_end gt $supply / 2
+      if $count gt 1
+        if ended_high gt 0
+          set high = $celsius
+        else
+          set low = $celsius
+        end
+      end
+      let next = $count + 1
+      set count = $&next
+    end
+    echo search $flag $direction $supply done
+
+  end
 end
 end
 .endc
