@@ -6,12 +6,14 @@
 Vdd vdd 0 {vsupply}
 .include benches/notis_dut.inc
 
-* Each transient starts with both flags and their inverses held by .ic, so that
-* each comparator starts in a known state on a known tap. REF is not held: with
-* OUT and its inverse fixed, the operating point puts REF on the selected tap,
-* and every step prints REF against the tap.
-.param ic_flag=0 ic_inverse=1.8
-.ic v(shdn)={ic_flag} v(xdut.xshdn.outb)={ic_inverse} v(warn)={ic_flag} v(xdut.xwarn.outb)={ic_inverse}
+* Each transient starts with the searched flag and its inverse held by .ic, so
+* that its comparator starts in a known state on a known tap. REF is not held:
+* with OUT and its inverse fixed, the operating point puts REF on the selected
+* tap, and every step prints REF against the tap. The other comparator is held in
+* the state it has near the searched trip, so that its own .ic jolts the solver
+* only at the far end of the range.
+.param ic_shdn=0 ic_shdn_b=1.8 ic_warn=0 ic_warn_b=1.8
+.ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
 
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.xshdn.ref) v(xdut.xwarn.ref)
@@ -37,10 +39,12 @@ let stop = transient_us * 1e-6
 set stop = $&stop
 
 foreach supply $supplies
+foreach flag $flags
 foreach direction $directions
 
-  * starting state of every step in this direction
+  * starting states and tap of this search
   strcmp falling $direction "rise"
+  strcmp warning $flag "shdn"
   if $falling = 0
     set start_level = 0
   else
@@ -48,95 +52,110 @@ foreach direction $directions
   end
   let inverse = $supply - $start_level
   alterparam vsupply = $supply
-  alterparam ic_flag = $start_level
-  alterparam ic_inverse = $&inverse
+  if $warning = 0
+    set upper = tsh
+    set lower = tsl
+    alterparam ic_shdn = $start_level
+    alterparam ic_shdn_b = $&inverse
+    alterparam ic_warn = $supply
+    alterparam ic_warn_b = 0
+  else
+    set upper = twh
+    set lower = twl
+    alterparam ic_warn = $start_level
+    alterparam ic_warn_b = $&inverse
+    alterparam ic_shdn = 0
+    alterparam ic_shdn_b = $supply
+  end
+  if $falling = 0
+    set tap_node = $upper
+  else
+    set tap_node = $lower
+  end
   reset
 
-  foreach flag $flags
-    strcmp warning $flag "shdn"
-    if $warning = 0
-      set upper = tsh
-      set lower = tsl
-    else
-      set upper = twh
-      set lower = twl
-    end
-    if $falling = 0
-      set tap_node = $upper
-    else
-      set tap_node = $lower
-    end
+  set low = $range_low
+  set high = $range_high
+  set count = 0
+  while $count lt $bisections + 2
 
-    set low = $range_low
-    set high = $range_high
-    set count = 0
-    while $count lt $bisections + 2
-
-      * range ends first, then halves
-      if $count = 0
-        set celsius = $range_low
+    * range ends first, then halves
+    if $count = 0
+      set celsius = $range_low
+    else
+      if $count = 1
+        set celsius = $range_high
       else
-        if $count = 1
-          set celsius = $range_high
-        else
-          let middle = ($low + $high) / 2
-          set celsius = $&middle
-        end
+        let middle = ($low + $high) / 2
+        set celsius = $&middle
       end
+    end
 
-      * settled reference and tap at this temperature
-      * An operating point started from a transient at another temperature can land
-      * on a false solution of the kit's resistors, so an implausible one is found
-      * again from the deck's guesses. The transient then starts from it.
+    * settled reference and tap, then the transient from that operating point
+    * The kit's resistors give Newton false solutions at some temperatures, the same
+    * from any start. A step whose operating point is implausible, or whose
+    * transient does not start from it, is moved by a few millidegrees and run again.
+    set target = $celsius
+    set attempt = 0
+    set good = 0
+    while ($good = 0) and ($attempt lt 4)
+      let shifted = $target + 0.002 * $attempt
+      set celsius = $&shifted
       option temp = $celsius
       op
-      let plausible = (v(xdut.vref) gt 0.9) and (v(xdut.vref) lt 1.4)
-      if plausible = 0
-        echo false operating point at $celsius C, VREF $&v(xdut.vref) V, found again
-        reset
-        option temp = $celsius
-        op
-      end
       let vref_settled = v(xdut.vref)
       let tap = v(xdut.{$tap_node})
       set vref_settled = $&vref_settled
       set tap = $&tap
+      if ($vref_settled gt 0.9) and ($vref_settled lt 1.4)
+        tran 0.1u $stop
+        let vref_start = v(xdut.vref)[0]
+        if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
+          set good = 1
+        else
+          echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
+        end
+      else
+        echo false operating point at $celsius C, VREF $vref_settled V
+      end
+      let next = $attempt + 1
+      set attempt = $&next
+    end
 
-      tran 0.1u $stop
+    let out = v({$flag})
+    let last = length(out) - 1
+    let out_end = out[last]
+
+    * a flag still between the rails is run once more, ten times longer
+    if (out_end gt 0.1 * $supply) and (out_end lt 0.9 * $supply)
+      echo flag at $&out_end V after the short run, run again for ten times as long
+      let long_stop = 10 * $stop
+      set long_stop = $&long_stop
+      tran 0.5u $long_stop
       let out = v({$flag})
       let last = length(out) - 1
       let out_end = out[last]
-
-      * a flag still between the rails is run once more, ten times longer
-      if (out_end gt 0.1 * $supply) and (out_end lt 0.9 * $supply)
-        echo flag at $&out_end V after the short run, run again for ten times as long
-        let long_stop = 10 * $stop
-        set long_stop = $&long_stop
-        tran 0.5u $long_stop
-        let out = v({$flag})
-        let last = length(out) - 1
-        let out_end = out[last]
-      end
-      let out_start = out[0]
-      let vref_start = v(xdut.vref)[0]
-      let ref_start = v(xdut.x{$flag}.ref)[0]
-      echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap
-
-      * ending high is the hot side in both directions
-      let ended_high = out_end gt $supply / 2
-      if $count gt 1
-        if ended_high gt 0
-          set high = $celsius
-        else
-          set low = $celsius
-        end
-      end
-      let next = $count + 1
-      set count = $&next
     end
-    echo search $flag $direction $supply done
+    let out_start = out[0]
+    let vref_start = v(xdut.vref)[0]
+    let ref_start = v(xdut.x{$flag}.ref)[0]
+    echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap
 
+    * ending high is the hot side in both directions
+    let ended_high = out_end gt $supply / 2
+    if $count gt 1
+      if ended_high gt 0
+        set high = $celsius
+      else
+        set low = $celsius
+      end
+    end
+    let next = $count + 1
+    set count = $&next
   end
+  echo search $flag $direction $supply done
+
+end
 end
 end
 .endc

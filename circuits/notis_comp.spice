@@ -15,9 +15,18 @@ XMLOAD stage1 left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4
 XMGAIN stage2 stage1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=5 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; set for under 0.1 mV systematic offset
 XMSOURCE stage2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
 
+* SHARPENING INVERTERS
+* Two long-channel inverters multiply the gain by several hundred, so that no step of
+* the trip search can leave OUT between the rails. Their length holds the crowbar
+* current near 1 uA while stage2 crosses their threshold.
+XMSHARP1P sharp1 stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSHARP1N sharp1 stage2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSHARP2P sharp2 sharp1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSHARP2N sharp2 sharp1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * OUTPUT AND ITS INVERSE
-XMOUTP OUT stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOUTN OUT stage2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOUTP OUT sharp2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOUTN OUT sharp2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOUTBP outb OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMOUTBN outb OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

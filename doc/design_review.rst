@@ -102,3 +102,46 @@ First review of the plan
      - Risks the 30-minute CI aim
      - Restated as about 100 CPU minutes.
      - CI prints its own run time.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trip depends on Rs/R1 and R2/R1, yet the plan matched Rs to the ladder. Units of
+       1.41 um and 2.85 um width with a 0.03 um etch error move Rs/R1 by about 1 %, or 4 C.
+     - Risks the trip rows on silicon, invisible to mismatch runs
+     - R1, R2 and Rs are built from one unit (w 5.73 um, l 60.9 um) in notis_bgr, and the
+       string has left notis_ladder. The layout must draw them as one interleaved array with
+       one orientation and end dummies.
+     - The schematic, ``bgr_block``. The array is not drawn yet.
+   * - S2
+     - A signed shift or error passes a row with only a maximum however far negative it goes
+       (106 C at 1.62 V and 102 C at 1.98 V read -4 C).
+     - False pass of the supply, model and trim rows
+     - The supply shift is the magnitude of the difference. The model error and the trimmed
+       error must be magnitudes too.
+     - ``tests/test_trips.py`` gives the supply bench 4 C shifts in both directions and in
+       both orders. The model and trim benches are not built yet.
+   * - S3
+     - At a 125 C power-up, reset released at 10 us while SHDN is still low lets DRIVER_OFF
+       clear at about 16 us and return at 51 us.
+     - Drivers enabled above the shutdown temperature
+     - The logic must keep its filters from clearing until 50 us after the supply ramp starts,
+       and the top bench must check that DRIVER_OFF never drops during a hot power-up.
+     - Not built yet (logic).
+   * - S4
+     - A one-point trim through static pins has no pins and no network to act on, and adding
+       them after the layout changes the matched array and every extracted trip.
+     - The stretch row cannot be built
+     - Static trim pins on the shutdown taps, with a range of at least 10 C each way and a
+       step of at most 2 C, are to be added to the ladder before it is drawn.
+     - Not built yet (trim).

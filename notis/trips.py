@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 
 RANGE_C = (40.0, 150.0)
+RANGE_TOLERANCE_C = 0.01
 RESOLUTION_C = 0.1
 RAIL_FRACTION = 0.1
 VREF_TOLERANCE = 1e-3
@@ -107,7 +108,7 @@ def trip(steps):
     flag, direction = steps[0].flag, steps[0].direction
     where = f"{flag} {direction}"
     temps = [step.temp for step in steps]
-    if min(temps) > RANGE_C[0] or max(temps) < RANGE_C[1]:
+    if min(temps) > RANGE_C[0] + RANGE_TOLERANCE_C or max(temps) < RANGE_C[1] - RANGE_TOLERANCE_C:
         raise TripError(f"{where}: steps span {min(temps):g} to {max(temps):g} C, not the range ends")
 
     # a rise search trips on the hot side, a fall search on the cold side

@@ -1,5 +1,6 @@
-"""Writes the trip-record cases in this folder: python3 tests/cases/generate.py"""
+"""Writes the trip-record and gm/ID cases in this folder: python3 tests/cases/generate.py"""
 
+import math
 import pathlib
 
 HERE = pathlib.Path(__file__).parent
@@ -96,3 +97,16 @@ low = bisect("shdn", "rise", 102.0, vdd=1.62) + closed("shdn", "rise", 1.62)
 high = bisect("shdn", "rise", 106.0, vdd=1.98) + closed("shdn", "rise", 1.98)
 write("supply_rises.log", low + high)
 write("supply_one_end.log", low)
+
+# GM/ID SWEEPS
+# wrdata columns of an exponential drain current, 1 pA at 0 V and n = 1.5
+rows = [" v-sweep         vgs_v           id_a"]
+for index in range(101):
+    vgs = 0.005 * index
+    current = 1e-12 * math.exp(vgs / (1.5 * 0.025852))
+    rows.append(f" {vgs:.8e}  {vgs:.8e}  {current:.8e}")
+(HERE / "gmid_exponential.data").write_text("\n".join(rows) + "\n")
+garbled = rows[:30]
+garbled[12] = garbled[12].replace("e-02", "x-02", 1)
+garbled[20] = garbled[20].split("  ")[0]
+(HERE / "gmid_garbled.data").write_text("\n".join(garbled) + "\n")

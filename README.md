@@ -25,7 +25,7 @@ The technique follows the over-temperature detector of the integrated class-D po
 |---|---|---|
 | notis | VDD VSS WARN SHDN | Top level, schematic, with estimated wire loads between blocks |
 | notis_bgr | VDD VSS PG VA VB VREF VPTAT IBOP | pnp_05v5 core at 1:8 (Q2 as eight instances), pfet_01v8 mirrors, R1, R2 and the PTAT string Rs from one res_xhigh_po unit |
-| notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 20 pF MIM compensation |
+| notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 11 pF MIM compensation |
 | notis_startup | VDD VSS PG VREF | Pulls PG low while VREF is below about 0.56 V |
 | notis_ladder | VREF VSS TSH TSL TWH TWL | res_xhigh_po ladder with four taps and end dummies |
 | notis_comp | VDD VSS IN REFH REFL OUT BIASP | pfet_01v8_lvt pair, gain stage, inverter output, tap select driven from OUT |

@@ -8,7 +8,9 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Power-up started from the nodeset values.** Under `uic` the nodesets became the starting values of the power-up run. The block bench sets `.ic` of 0 V on the same nodes, and the system benches start from an operating point with the supply at 0 V.
 - **PG pull-down of 230 uA drove VREF 0.38 V below ground.** The fast PG edge couples through M3's gate-drain capacitance into the VREF node, which floats while the core is off. The pull-down was cut to about 40 uA (w 1, l 4). A dip of about 0.2 V for under 1 us remains.
 - **nfet_01v8 of w 0.42, l 20 stops the simulation** with "Pclm is not positive" in its model bin. Devices of that length use w of at least 0.5.
-- **Start-up at the slow corner takes 57.7 us to settle within 1 %** (ss, 1.62 V, -40 C, block bench). The start-up releases PG at VREF near 0.56 V with the core at about 15 % of its current. The op-amp is biased from the core, so it is slow there, and its tail loses headroom while PG is pulled hard. Raising the release threshold gave a relaxation oscillation. Still open, see the pending list.
+- **Start-up at the slow corner took 56.7 us to settle within 1 %** (ss, 1.62 V, -40 C). After the start-up released PG at VREF near 0.56 V, VA and VB stayed about 26 mV apart while the partly biased first stage moved about 0.16 uA into the 20 pF Miller capacitor, so PG crept at 4 mV/us to 8 mV/us for 30 us. The 20 pF had been sized for a margin of 93 to 100 degrees. Cc is now 11 pF, which settles in 30 us at the slow corner and keeps at least 67 degrees at every corner. Raising the release threshold gave a relaxation oscillation.
+- **A start-up that sensed the core current oscillated with the loop** (31 us to 60 us). The op-amp's bias wakes about 3.5 us after the core, and M7 then pulls PG up before M6 conducts, which switches the core off again. The start-up that senses VREF was kept.
+- **nfet_01v8 of w 0.42, l 20 as a pull-down gave a singular matrix** at its inner drain node. Sizes of w 0.5, l 20 and w 0.42, l 10 converge.
 
 ## Op-amp
 
@@ -27,7 +29,8 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **`>` in a `.control` expression is an output redirection.** Comparisons silently wrote files named after their right-hand side. Every bench uses `gt`, `lt`, `ge` and `le`.
 - **`set temp` is the simulator's own temperature option.** A loop variable named `temp` stopped every `option temp` with "bad type". The loop variable is `celsius`.
 - **Vectors from one analysis are not visible after the next.** Values carried across analyses are kept in `set` variables.
-- **An operating point started from the previous transient landed on a false solution** (VREF 1.6 V, a tap at 3.2 V, the supply node above VDD), and a fresh one once overflowed. Each trip step now starts its operating point afresh from the nodeset guesses, the trip extraction rejects a step whose tap is not between 0 V and VREF or VREF not below VDD, and the first mismatch run that showed this was discarded.
-- **Flags still between the rails at the end of a step.** Within a few hundredths of a degree of the trip the comparator's overdrive is tens of microvolts and it resolves slowly. Such a step is run again for ten times as long before it is judged.
+- **False operating points in the trip search.** At some temperatures Newton lands on a solution with nodes above VDD (VREF at 1.6 V or 1.79 V, the op-amp's inner nodes at 2 V to 3 V, the supply pin sourcing current), and a transient started there stays there. Which temperatures do this depends on the corner, the mismatch draw and the exact temperature, not on the starting point, so fresh starts, a start at 27 C and a larger gmin all gave the same false point. A temperature sweep (`dc temp`) after a transient gave a third, smooth false branch with VREF 13 % high, and was dropped. Each step now checks that VREF is plausible and that the transient starts from the settled VREF, and otherwise moves the step by 2 mC and runs it again, up to four times. The trip extraction also rejects a step whose tap is not between 0 V and VREF or VREF not below VDD.
+- **Overflow in gmin stepping.** An operating point once overflowed inside a res_xhigh_po body ("out of range for ^"), which voids the run. `rshunt` of 1 TOhm on every node, set in the sign-off configuration, removed it in the sample that showed it.
+- **Flags still between the rails at the end of a step.** Within a few hundredths of a degree of the trip the overdrive is tens of microvolts, and OUT could sit at 0.25 V for the whole of a 200 us run, because the tap feedback only acts once OUT swings. Two long-channel inverters after the gain stage multiply the gain by several hundred, which shrinks that window below the search's resolution. A step still between the rails after 20 us is run again for 200 us before it is judged.
 - **`.ic` on a subcircuit's port node is ignored and then stops the deck.** It is set on the outer node (`v(shdn)`, not `v(xdut.xshdn.out)`).
 - **`.if` in a deck loses the kit's model parameters** in ngspice 45 ("Undefined parameter crdlm3"). No deck uses `.if`.
