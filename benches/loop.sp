@@ -29,25 +29,57 @@ xload_shdn shdn 0 0 vload vload shdn_n sky130_fd_sc_hd__inv_1
 Cload_warn warn 0 20f
 Cload_shdn shdn 0 20f
 
+* Starting guesses, as in benches/notis_dut.inc, against the kit resistors' false
+* operating points.
+.nodeset v(pg)=0.6 v(pgo)=0.6 v(vref)=1.12 v(va)=0.68 v(vb)=0.68 v(vptat)=0.5
+.nodeset v(ibop)=0.58 v(xbgr.e2)=0.51 v(xbgr.e3)=0.57
+.nodeset v(tsh)=0.62 v(tsl)=0.61 v(twh)=0.58 v(twl)=0.57
+.nodeset v(xladder.top_fine)=0.64 v(xladder.base_fine)=0.55
+.nodeset v(xopamp.first)=0.55 v(xopamp.mirror)=0.56 v(xopamp.pbias)=1.49 v(xopamp.tail)=1.04
+
 * PROBES
 .param probe_v=1 probe_i=0 step_a=0
 Vprobe pg pgo dc 0 ac {probe_v}
 Iprobe 0 pg dc 0 ac {probe_i} pulse(0 {step_a} 20u 10n 10n 1 2)
 
-.save v(pg) i(vprobe) v(vref)
+Btemp die_temp 0 v=temper
+.save v(pg) i(vprobe) v(vref) v(die_temp)
 
 .control
+* operating point, moved by a few millidegrees where it is a false one
+op
+let corner_temp = v(die_temp)
+set corner_temp = $&corner_temp
+set celsius = $corner_temp
+set attempt = 1
+let plausible = (v(vref) gt 0.9) and (v(vref) lt 1.4)
+while (plausible = 0) and ($attempt lt 4)
+  echo false operating point at $celsius C, VREF $&v(vref) V
+  let shifted = $corner_temp + 0.002 * $attempt
+  set celsius = $&shifted
+  option temp = $celsius
+  op
+  let plausible = (v(vref) gt 0.9) and (v(vref) lt 1.4)
+  let next = $attempt + 1
+  set attempt = $&next
+end
+let vref_op = v(vref)
+echo operating point at $celsius C, VREF $&vref_op V
+
 * voltage injection, then current injection
 ac dec 20 10 100meg
+set voltage_run = $curplot
 alterparam probe_v = 0
 alterparam probe_i = 1
 reset
+option temp = $celsius
 ac dec 20 10 100meg
+set current_run = $curplot
 
-let i1 = ac1.i(vprobe)
-let v1 = ac1.v(pg)
-let i2 = ac2.i(vprobe)
-let v2 = ac2.v(pg)
+let i1 = {$voltage_run}.i(vprobe)
+let v1 = {$voltage_run}.v(pg)
+let i2 = {$current_run}.i(vprobe)
+let v2 = {$current_run}.v(pg)
 let loop_gain = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let loop_db = db(loop_gain)
 let loop_phase = 180 * cph(loop_gain) / pi
@@ -55,14 +87,15 @@ let dc_gain = real(loop_gain[0])
 echo loop gain at 10 Hz $&dc_gain
 
 * a loop that starts with negative gain is positive feedback
-meas ac crossover_hz when loop_db=0 fall=1
-meas ac crossover_phase find loop_phase at=crossover_hz
-let margin = 180 + crossover_phase
 if dc_gain lt 1
   echo positive feedback or no loop gain at low frequency
   let margin = 0
+else
+  meas ac crossover_hz when loop_db=0 fall=1
+  meas ac crossover_phase find loop_phase at=crossover_hz
+  let margin = 180 + crossover_phase
+  echo crossover $&crossover_hz Hz
 end
-echo crossover $&crossover_hz Hz
 echo phase_margin_deg = $&margin
 
 * current step on PG, the cross-check on the margin
@@ -70,6 +103,7 @@ alterparam probe_v = 0
 alterparam probe_i = 0
 alterparam step_a = 20n
 reset
+option temp = $celsius
 tran 0.05u 80u
 meas tran vref_before find v(vref) at=19u
 meas tran vref_after find v(vref) at=80u
