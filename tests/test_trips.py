@@ -21,7 +21,7 @@ def test_known_crossings():
     assert figures["warning_hyst_c"] == pytest.approx(80.21 - 74.62, abs=0.05)
 
 
-@pytest.mark.parametrize("name", ["trip_fall_first.log", "trip_reversed.log"])
+@pytest.mark.parametrize("name", ["trip_fall_first.log", "trip_reversed.log", "trip_end_shifted.log"])
 def test_order_of_records(name):
     assert trips.trip_figures(lines(name)) == trips.trip_figures(lines("trip_known.log"))
 
@@ -61,6 +61,7 @@ def test_supply_keeps_which_end_is_which():
     ("trip_vref_moved.log", "VREF starts"),
     ("trip_inverted.log", "opposite results"),
     ("trip_false_op.log", "false operating point"),
+    ("trip_narrow_range.log", "not the range ends"),
 ])
 def test_bad_trip_records_fail(name, words):
     with pytest.raises(trips.TripError, match=words):

@@ -83,6 +83,10 @@ write("trip_both_ends.log", both)
 false = full()
 false[9] = false[9].replace("1.10720 1.10720 0.61050 0.61050", "2.12854 2.12854 16.5635 16.5635", 1)
 write("trip_false_op.log", false)
+shifted = [line.replace("step shdn rise 40.0000 ", "step shdn rise 40.0060 ") for line in full()]
+write("trip_end_shifted.log", shifted)
+narrow = [line.replace("step shdn rise 40.0000 ", "step shdn rise 40.5000 ") for line in full()]
+write("trip_narrow_range.log", narrow)
 write("trip_inverted.log", full(changes={("warn", "rise"): {"inverted": True}}))
 vref = full()
 vref[3] = vref[3].replace(f"{VREF:.5f} {VREF:.5f}", f"{VREF * 1.002:.5f} {VREF:.5f}", 1)
