@@ -1,8 +1,8 @@
 NOTIS bandgap core block bench
-.include ../circuits/notis_bgr.spice
-.include ../circuits/notis_opamp.spice
-.include ../circuits/notis_startup.spice
-.include ../circuits/notis_ladder.spice
+.include circuits/notis_bgr.spice
+.include circuits/notis_opamp.spice
+.include circuits/notis_startup.spice
+.include circuits/notis_ladder.spice
 
 * SUPPLY
 * DC serves the operating points and the PWL serves the power-up run, which starts with uic.

@@ -1,5 +1,5 @@
 NOTIS comparator block bench
-.include ../circuits/notis_comp.spice
+.include circuits/notis_comp.spice
 
 .param vdd=1.8
 .param refh=0.610 refl=0.601 vin=0.605

@@ -1,5 +1,5 @@
 NOTIS threshold ladder taps
-.include ../circuits/notis_ladder.spice
+.include circuits/notis_ladder.spice
 
 VREF vref 0 1.107
 XLADDER vref 0 tsh tsl twh twl notis_ladder

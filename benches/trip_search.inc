@@ -43,16 +43,16 @@ foreach flag $flags
 foreach direction $directions
 
   * starting states and tap of this search
-  strcmp falling $direction "rise"
-  strcmp warning $flag "shdn"
-  if $falling = 0
+  strcmp direction_differs $direction "rise"
+  strcmp flag_differs $flag "shdn"
+  if $direction_differs = 0
     set start_level = 0
   else
     set start_level = $supply
   end
   let inverse = $supply - $start_level
   alterparam vsupply = $supply
-  if $warning = 0
+  if $flag_differs = 0
     set upper = tsh
     set lower = tsl
     alterparam ic_shdn = $start_level
@@ -67,7 +67,7 @@ foreach direction $directions
     alterparam ic_shdn = 0
     alterparam ic_shdn_b = $supply
   end
-  if $falling = 0
+  if $direction_differs = 0
     set tap_node = $upper
   else
     set tap_node = $lower
@@ -92,9 +92,9 @@ foreach direction $directions
     end
 
     * settled reference and tap, then the transient from that operating point
-    * The kit's resistors give Newton false solutions at some temperatures, the same
-    * from any start. A step whose operating point is implausible, or whose
-    * transient does not start from it, is moved by a few millidegrees and run again.
+    * The kit's resistors give Newton false solutions at some temperatures, and every
+    * other start tried gave the same ones. A step whose operating point is implausible,
+    * or whose transient does not start from it, is moved by 2 mC and run again.
     set target = $celsius
     set attempt = 0
     set good = 0
