@@ -145,3 +145,16 @@ Second review of the plan
      - Static trim pins on the shutdown taps, with a range of at least 10 C each way and a
        step of at most 2 C, are to be added to the ladder before it is drawn.
      - Not built yet (trim).
+
+Changes since the plan
+----------------------
+
+Three changes to the plan came out of the first cut, and none has yet had a review of its
+own by readers outside the design:
+
+- The PTAT string moved from notis_ladder into notis_bgr (S1), so notis_ladder has no VPTAT
+  port.
+- The Miller capacitor is 11 pF, not 20 pF. With 20 pF the loop had 86 to 100 degrees of
+  margin and the reference took 56.7 us to settle at the slow corner.
+- Each comparator has two long-channel inverters between its gain stage and its output
+  inverter, so that the trip search cannot end a step with OUT between the rails.
