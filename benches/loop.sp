@@ -64,7 +64,11 @@ while (plausible = 0) and ($attempt lt 4)
   set attempt = $&next
 end
 let vref_op = v(vref)
+set plausible = $&plausible
 echo operating point at $celsius C, VREF $&vref_op V
+if $plausible = 0
+  echo no plausible operating point after four tries, so the margin cannot be read
+end
 
 * voltage injection, then current injection
 ac dec 20 10 100meg
@@ -87,8 +91,8 @@ let dc_gain = real(loop_gain[0])
 echo loop gain at 10 Hz $&dc_gain
 
 * a loop that starts with negative gain is positive feedback
-if dc_gain lt 1
-  echo positive feedback or no loop gain at low frequency
+if (dc_gain lt 1) or ($plausible = 0)
+  echo positive feedback, no loop gain at low frequency or no operating point
   let margin = 0
 else
   meas ac crossover_hz when loop_db=0 fall=1

@@ -121,6 +121,9 @@ foreach direction $directions
       let next = $attempt + 1
       set attempt = $&next
     end
+    if $good = 0
+      echo step $flag $direction $celsius has no settled operating point after four tries
+    end
 
     let out = v({$flag})
     let last = length(out) - 1
