@@ -2,7 +2,8 @@ NOTIS threshold ladder taps
 .include circuits/notis_ladder.spice
 
 VREF vref 0 1.107
-XLADDER vref 0 tsh tsl twh twl notis_ladder
+VSUPPLY vdd 0 {vdd}
+XLADDER vdd 0 vref 0 0 0 0 tsh tsl twh twl notis_ladder
 
 .control
 set num_threads=1

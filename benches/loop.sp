@@ -8,7 +8,7 @@ Rsupply vdd vddi 10
 xbgr vddi 0 pg va vb vref vptat ibop notis_bgr
 xopamp vddi 0 vb va pgo ibop notis_opamp
 xstart vddi 0 pg vref notis_startup
-xladder vref 0 tsh tsl twh twl notis_ladder
+xladder vddi 0 vref 0 0 0 0 tsh tsl twh twl notis_ladder
 xshdn vddi 0 vptat tsh tsl shdn pg notis_comp
 xwarn vddi 0 vptat twh twl warn pg notis_comp
 Cw_pg pg 0 100f
@@ -34,7 +34,7 @@ Cload_shdn shdn 0 20f
 .nodeset v(pg)=0.6 v(pgo)=0.6 v(vref)=1.12 v(va)=0.68 v(vb)=0.68 v(vptat)=0.5
 .nodeset v(ibop)=0.58 v(xbgr.e2)=0.51 v(xbgr.e3)=0.57
 .nodeset v(tsh)=0.62 v(tsl)=0.61 v(twh)=0.58 v(twl)=0.57
-.nodeset v(xladder.top_fine)=0.64 v(xladder.base_fine)=0.55
+.nodeset v(xladder.fine20)=0.64 v(xladder.base_fine)=0.55
 .nodeset v(xopamp.first)=0.55 v(xopamp.mirror)=0.56 v(xopamp.pbias)=1.49 v(xopamp.tail)=1.04
 
 * PROBES

@@ -2,8 +2,21 @@
 .include circuits/notis.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-xdut vddi 0 warn shdn notis
+xdut vddi 0 warn shdn trim0 trim1 trim2 trim3 notis
 Rsupply vdd vddi 10
+
+* TRIM PINS
+* Static pins from the host's registers, each through 1 kOhm, high at the supply.
+* The untrimmed code is 0000.
+.param code0=0 code1=0 code2=0 code3=0
+Etrim0 trim0_drive 0 vdd 0 {code0}
+Etrim1 trim1_drive 0 vdd 0 {code1}
+Etrim2 trim2_drive 0 vdd 0 {code2}
+Etrim3 trim3_drive 0 vdd 0 {code3}
+Rtrim0 trim0_drive trim0 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim3 trim3_drive trim3 1k
 
 * Each flag drives a kit inverter and 20 fF of routing. The inverters have a supply
 * of their own so that the macro's current is read alone.
@@ -19,5 +32,5 @@ Cload_shdn shdn 0 20f
 .nodeset v(xdut.pg)=0.6 v(xdut.vref)=1.12 v(xdut.va)=0.68 v(xdut.vb)=0.68 v(xdut.vptat)=0.5
 .nodeset v(xdut.ibop)=0.58 v(xdut.xbgr.e2)=0.51 v(xdut.xbgr.e3)=0.57
 .nodeset v(xdut.tsh)=0.62 v(xdut.tsl)=0.61 v(xdut.twh)=0.58 v(xdut.twl)=0.57
-.nodeset v(xdut.xladder.top_fine)=0.64 v(xdut.xladder.base_fine)=0.55
+.nodeset v(xdut.xladder.fine20)=0.64 v(xdut.xladder.base_fine)=0.55
 .nodeset v(xdut.xopamp.first)=0.55 v(xdut.xopamp.mirror)=0.56 v(xdut.xopamp.pbias)=1.49 v(xdut.xopamp.tail)=1.04

@@ -1,4 +1,4 @@
-.subckt notis VDD VSS WARN SHDN
+.subckt notis VDD VSS WARN SHDN TRIM0 TRIM1 TRIM2 TRIM3
 
 * CORE
 xbgr VDD VSS pg va vb vref vptat ibop notis_bgr
@@ -6,7 +6,7 @@ xopamp VDD VSS vb va pg ibop notis_opamp
 xstart VDD VSS pg vref notis_startup
 
 * THRESHOLDS
-xladder vref VSS tsh tsl twh twl notis_ladder
+xladder VDD VSS vref TRIM0 TRIM1 TRIM2 TRIM3 tsh tsl twh twl notis_ladder
 
 * FLAGS
 xshdn VDD VSS vptat tsh tsl SHDN pg notis_comp

@@ -55,10 +55,4 @@ XRS6 RS5 RS6 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=60.9
 XRS7 RS6 RS7 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=60.9
 XRS8 RS7 RS8 VSS sky130_fd_pr__res_xhigh_po w=5.73 l=60.9
 XRS9 RS8 VSS VSS sky130_fd_pr__res_xhigh_po w=5.73 l=60.9
-
-CPG PG VSS 50f ; wire load
-CVA VA VSS 20f ; wire load
-CVB VB VSS 20f ; wire load
-CVREF VREF VSS 30f ; wire load
-CVPTAT VPTAT VSS 30f ; wire load
 .ends

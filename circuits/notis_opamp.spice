@@ -22,7 +22,4 @@ XM7 OUT pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=450 l=2 ad=130.5 as=130.5 pd
 * COMPENSATION
 XRZ first zero VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4 ; 6 kOhm, a little above 1/gm of M6
 XCC zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 ; 11 pF, 67 deg or more at every corner and a 30 us start-up at slow
-
-C1 first VSS 30f ; wire load
-C2 OUT VSS 50f ; wire load
 .ends
