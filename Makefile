@@ -1,20 +1,27 @@
 CORNER ?= tt
 CONFIG := signoff/notis.toml
-BENCHES := trip supply startup loop idd top bgr_block opamp_block comp_block
+CORE := signoff/notis_core.toml
+BENCHES := trip supply supply_step startup loop idd top bgr_block opamp_block comp_block
 
-.PHONY: all check test signoff gmid cases $(BENCHES)
+.PHONY: all check test signoff layout gmid cases $(BENCHES)
 
 all: check
 
 # BENCHES AT ONE CORNER
-$(BENCHES):
+$(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# LAYOUT OF THE DRAWN CORE
+layout:
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/notis_core.tcl > build/layout.log 2>&1 || (tail -n 20 build/layout.log; exit 1)
 
 # TESTS AND SIGN-OFF
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 check: test signoff

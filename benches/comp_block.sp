@@ -29,6 +29,8 @@ CLOAD out 0 20f
 set num_threads=1
 save v(supply) v(vdd_comp) v(out) v(xcomp.tail) v(xcomp.ref) i(vmeter)
 save @m.xcomp.xmtail.msky130_fd_pr__pfet_01v8[id]
+save @m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 let vsupply = v(supply)
 let vhalf = vsupply / 2
@@ -134,6 +136,15 @@ foreach temperature 105 80
   let tail_vsd = v(vdd_comp)[0] - v(xcomp.tail)[0]
   let tail_current = @m.xcomp.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
   set tail_vsd = "$&tail_vsd"
+
+  * input pair margin: VSD - VDSAT of the worse device
+  let margin_in = abs(@m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_ref = abs(@m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let pair_margin = margin_in
+  if margin_ref lt margin_in
+    let pair_margin = margin_ref
+  end
+  set pair_margin = "$&pair_margin"
   set tail_current = "$&tail_current"
 
   * RESOLVE
@@ -226,6 +237,7 @@ foreach temperature 105 80
     echo "bisection bracket wrong for $flag, no trip figures"
   end
   echo "tail_vsd_{$flag}_v = $tail_vsd"
+  echo "pair_margin_{$flag}_v = $pair_margin"
   echo "tail_{$flag}_ua = $tail_current"
   echo "resolve_{$flag}_ns = $resolve"
   echo "step_resolve_{$flag}_us = $step_resolve"

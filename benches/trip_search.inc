@@ -2,8 +2,8 @@
 * The including deck sets .csparam supply_search: 0 for both flags in both
 * directions at {vdd}, 1 for the rising shutdown trip at 1.62 V and at 1.98 V.
 
-.param vsupply={vdd}
-Vdd vdd 0 {vsupply}
+.param vsupply={vdd} supply_start={vdd}
+Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 10u {vsupply})
 .include benches/notis_dut.inc
 
 * Each transient starts with the searched flag and its inverse held by .ic, so
@@ -16,7 +16,9 @@ Vdd vdd 0 {vsupply}
 .ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
 
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
-.save v(xdut.xshdn.ref) v(xdut.xwarn.ref)
+.save v(xdut.xshdn.ref) v(xdut.xwarn.ref) v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
+.save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
+.save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
 .csparam nominal_vdd={vdd}
 .csparam transient_us=20
 
@@ -39,6 +41,24 @@ let stop = transient_us * 1e-6
 set stop = $&stop
 
 foreach supply $supplies
+
+* REFERENCE FROM A POWER-UP
+* A transient from zero supply cannot land on the false branches of an operating
+* point, so every step's operating point is judged against the VREF it settles to.
+alterparam vsupply = $supply
+alterparam supply_start = 0
+alterparam ic_shdn = 0
+alterparam ic_shdn_b = 0
+alterparam ic_warn = 0
+alterparam ic_warn_b = 0
+reset
+option temp = 105
+tran 0.2u 150u
+let vref_powerup = v(xdut.vref)[length(v(xdut.vref)) - 1]
+set vref_powerup = $&vref_powerup
+echo reference from a power-up to $supply V at 105 C: VREF $vref_powerup V
+alterparam supply_start = $supply
+
 foreach flag $flags
 foreach direction $directions
 
@@ -105,9 +125,27 @@ foreach direction $directions
       op
       let vref_settled = v(xdut.vref)
       let tap = v(xdut.{$tap_node})
+      let va_vb = v(xdut.va) - v(xdut.vb)
       set vref_settled = $&vref_settled
       set tap = $&tap
-      if ($vref_settled gt 0.9) and ($vref_settled lt 1.4)
+      set va_vb = $&va_vb
+
+      * nodes outside the rails
+      let top = $supply + 0.05
+      let outside = (v(xdut.vref) gt top) + (v(xdut.vptat) gt top) + (v(xdut.pg) gt top) + (v(xdut.ibop) gt top)
+      let outside = outside + (v(xdut.va) gt top) + (v(xdut.vb) gt top) + (v(xdut.xbgr.e2) gt top) + (v(xdut.xbgr.e3) gt top)
+      let outside = outside + (v(xdut.tsh) gt top) + (v(xdut.tsl) gt top) + (v(xdut.twh) gt top) + (v(xdut.twl) gt top)
+      let outside = outside + (v(xdut.xladder.fine20) gt top) + (v(xdut.xladder.base_fine) gt top)
+      let outside = outside + (v(xdut.xopamp.first) gt top) + (v(xdut.xopamp.mirror) gt top)
+      let outside = outside + (v(xdut.xopamp.pbias) gt top) + (v(xdut.xopamp.tail) gt top)
+      let outside = outside + (v(xdut.vref) lt -0.05) + (v(xdut.vptat) lt -0.05) + (v(xdut.pg) lt -0.05) + (v(xdut.ibop) lt -0.05)
+      let outside = outside + (v(xdut.va) lt -0.05) + (v(xdut.vb) lt -0.05) + (v(xdut.xbgr.e2) lt -0.05) + (v(xdut.xbgr.e3) lt -0.05)
+      let outside = outside + (v(xdut.tsh) lt -0.05) + (v(xdut.tsl) lt -0.05) + (v(xdut.twh) lt -0.05) + (v(xdut.twl) lt -0.05)
+      let outside = outside + (v(xdut.xladder.fine20) lt -0.05) + (v(xdut.xladder.base_fine) lt -0.05)
+      let outside = outside + (v(xdut.xopamp.first) lt -0.05) + (v(xdut.xopamp.mirror) lt -0.05)
+      let outside = outside + (v(xdut.xopamp.pbias) lt -0.05) + (v(xdut.xopamp.tail) lt -0.05)
+      let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
+      if plausible gt 0
         tran 0.1u $stop
         let vref_start = v(xdut.vref)[0]
         if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
@@ -116,13 +154,14 @@ foreach direction $directions
           echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
         end
       else
-        echo false operating point at $celsius C, VREF $vref_settled V
+        echo false operating point at $celsius C, VREF $vref_settled V, VA - VB $va_vb V, $&outside nodes outside the rails
       end
       let next = $attempt + 1
       set attempt = $&next
     end
+    * the extraction fails the whole search on this record
     if $good = 0
-      echo step $flag $direction $celsius has no settled operating point after four tries
+      echo unsettled $flag $direction $celsius $supply after four tries
     end
 
     let out = v({$flag})
@@ -142,7 +181,7 @@ foreach direction $directions
     let out_start = out[0]
     let vref_start = v(xdut.vref)[0]
     let ref_start = v(xdut.x{$flag}.ref)[0]
-    echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap
+    echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap $vref_powerup $va_vb
 
     * ending high is the hot side in both directions
     let ended_high = out_end gt $supply / 2

@@ -4,8 +4,8 @@
 * The pair sits in its own n-well tied to the tail, which saves the body effect on VSG
 * and keeps the tail saturated at 1.62 V with inputs up to 0.68 V.
 XMTAIL tail BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; 0.7 uA from the core mirror
-XMIN left IN tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 360 um2 for 0.8 mV offset
-XMREF stage1 ref tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMIN left IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 360 um2 for 0.8 mV offset
+XMREF stage1 ref tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * MIRROR LOAD
 XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair

@@ -3,11 +3,15 @@ import os
 import sys
 from dataclasses import dataclass
 
+from notis.logcheck import missing_nodes
+
 RANGE_C = (40.0, 150.0)
 RANGE_TOLERANCE_C = 0.01
 RESOLUTION_C = 0.1
 RAIL_FRACTION = 0.1
 VREF_TOLERANCE = 1e-3
+POWERUP_TOLERANCE = 0.02
+BALANCE_TOLERANCE_V = 1e-3
 TAP_TOLERANCE_V = 1e-3
 
 FLAGS = ("shdn", "warn")
@@ -30,6 +34,8 @@ class Step:
     vref_settled: float
     ref_start: float
     tap: float
+    vref_powerup: float
+    va_minus_vb: float
 
     def level(self, volts):
         """1 or 0 for a flag within RAIL_FRACTION of a rail, else None."""
@@ -50,6 +56,10 @@ class Step:
             raise TripError(f"{where}: flag ends at {self.out_end:g} V, within 10 % of neither rail")
         if not 0 < self.tap < self.vref_settled < self.vdd:
             raise TripError(f"{where}: false operating point, tap {self.tap:g} V, VREF {self.vref_settled:g} V")
+        if abs(self.vref_settled - self.vref_powerup) > POWERUP_TOLERANCE * self.vref_powerup:
+            raise TripError(f"{where}: false operating point, VREF {self.vref_settled:g} V against {self.vref_powerup:g} V after a power-up")
+        if abs(self.va_minus_vb) >= BALANCE_TOLERANCE_V:
+            raise TripError(f"{where}: false operating point, VA - VB = {self.va_minus_vb:g} V")
         if abs(self.vref_start - self.vref_settled) > VREF_TOLERANCE * self.vref_settled:
             raise TripError(f"{where}: VREF starts at {self.vref_start:g} V, settled {self.vref_settled:g} V")
         if abs(self.ref_start - self.tap) > TAP_TOLERANCE_V:
@@ -62,23 +72,28 @@ def parse(lines):
 
     The bench prints one record a transient and one closing record a search:
 
-        step FLAG DIR TEMP VDD OUT_START OUT_END VREF_START VREF_SETTLED REF_START TAP
+        step FLAG DIR TEMP VDD OUT_START OUT_END VREF_START VREF_SETTLED REF_START TAP VREF_POWERUP VA_MINUS_VB
         search FLAG DIR VDD done
 
     FLAG is shdn or warn. DIR is rise (started low, on the upper tap) or fall
-    (started high, on the lower tap). Voltages are in V and TEMP in C. Other
-    lines are the simulator's own and are passed over.
+    (started high, on the lower tap). Voltages are in V and TEMP in C.
+    VREF_POWERUP is the reference settled by a power-up transient at the same
+    corner and sample. A line starting with 'unsettled' marks a step with no
+    plausible operating point and fails the whole log. Other lines are the
+    simulator's own and are passed over.
     """
     steps = {}
     closed = set()
     for number, line in enumerate(lines, 1):
         words = line.split()
-        if not words or words[0] not in ("step", "search"):
+        if not words or words[0] not in ("step", "search", "unsettled"):
             continue
+        if words[0] == "unsettled":
+            raise TripError(f"line {number}: step with no plausible operating point: {line.strip()!r}")
         try:
             if words[0] == "step":
-                if len(words) != 11:
-                    raise ValueError("expected 11 fields")
+                if len(words) != 13:
+                    raise ValueError("expected 13 fields")
                 flag, direction = words[1], words[2]
                 values = [float(word) for word in words[3:]]
                 if not all(math.isfinite(value) for value in values):
@@ -170,6 +185,9 @@ def main(argv=None):
     try:
         with open(path) as log:
             lines = log.readlines()
+        missing = missing_nodes(lines)
+        if missing:
+            raise TripError(f"the log names a missing node: {missing[0]}")
         if argv[0] == "trip":
             figures = trip_figures(lines)
         else:

@@ -52,7 +52,7 @@ def test_supply_keeps_which_end_is_which():
 @pytest.mark.parametrize("name, words", [
     ("trip_truncated.log", "not closed"),
     ("trip_short_search.log", "wider than"),
-    ("trip_garbled.log", "expected 11 fields"),
+    ("trip_garbled.log", "expected 13 fields"),
     ("trip_nan.log", "not finite"),
     ("trip_wrong_start.log", "not in state 0"),
     ("trip_mid_rail.log", "neither rail"),
@@ -62,6 +62,9 @@ def test_supply_keeps_which_end_is_which():
     ("trip_inverted.log", "opposite results"),
     ("trip_false_op.log", "false operating point"),
     ("trip_narrow_range.log", "not the range ends"),
+    ("trip_false_branch.log", "after a power-up"),
+    ("trip_unbalanced.log", "VA - VB"),
+    ("trip_unsettled.log", "no plausible operating point"),
 ])
 def test_bad_trip_records_fail(name, words):
     with pytest.raises(trips.TripError, match=words):

@@ -10,7 +10,7 @@ TAPS = {("shdn", "rise"): 0.6105, ("shdn", "fall"): 0.6016, ("warn", "rise"): 0.
 
 
 def bisect(flag, direction, trip_c, vdd=1.8, steps=12, ref_offset=0.0, end_level=None, start_level=None,
-           inverted=False):
+           inverted=False, branch=1.0, imbalance=0.0):
     """Records of one search against a flag that trips exactly at trip_c."""
     def record(temp):
         tripped = (temp > trip_c if direction == "rise" else temp < trip_c) != inverted
@@ -20,9 +20,11 @@ def bisect(flag, direction, trip_c, vdd=1.8, steps=12, ref_offset=0.0, end_level
             start = start_level
         if end_level is not None and abs(temp - trip_c) < 1.0:
             end = end_level
-        tap = TAPS[flag, direction]
+        # a false branch scales the operating point's VREF and taps alike
+        vref = VREF * branch
+        tap = TAPS[flag, direction] * branch
         line = (f"step {flag} {direction} {temp:.4f} {vdd} {start:.4g} {end:.4g} "
-                f"{VREF:.5f} {VREF:.5f} {tap + ref_offset:.5f} {tap:.5f}")
+                f"{vref:.5f} {vref:.5f} {tap + ref_offset:.5f} {tap:.5f} {VREF:.5f} {0.00012 + imbalance:.6f}")
         return line, tripped
 
     lines = [record(40.0)[0], record(150.0)[0]]
@@ -91,6 +93,14 @@ write("trip_inverted.log", full(changes={("warn", "rise"): {"inverted": True}}))
 vref = full()
 vref[3] = vref[3].replace(f"{VREF:.5f} {VREF:.5f}", f"{VREF * 1.002:.5f} {VREF:.5f}", 1)
 write("trip_vref_moved.log", vref)
+
+branch = [line.replace(f"{VREF:.5f} {VREF:.5f} 0.60160 0.60160", f"{VREF * 1.13:.5f} {VREF * 1.13:.5f} 0.67981 0.67981")
+          if line.startswith("step shdn fall 101.8750") else line for line in full()]
+write("trip_false_branch.log", branch)
+write("trip_unbalanced.log", full(changes={("warn", "fall"): {"imbalance": 0.0011}}))
+unsettled = full()
+unsettled.insert(30, "unsettled warn rise 86.0156 1.8 after four tries")
+write("trip_unsettled.log", unsettled)
 
 # SUPPLY
 low = bisect("shdn", "rise", 106.0, vdd=1.62) + closed("shdn", "rise", 1.62)

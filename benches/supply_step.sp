@@ -1,0 +1,140 @@
+NOTIS flags held at mid-band through supply steps
+.param vsupply={vdd} supply_start={vdd} step_mv=20
+Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 5u {vsupply} 5.1u {vsupply - step_mv * 1e-3} 25u {vsupply - step_mv * 1e-3}
++ 25.1u {vsupply} 45u {vsupply} 45.1u {vsupply + step_mv * 1e-3} 65u {vsupply + step_mv * 1e-3} 65.1u {vsupply})
+.include benches/notis_dut.inc
+
+.param ic_shdn=0 ic_shdn_b=0 ic_warn=0 ic_warn_b=0
+.ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
+
+.save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
+.save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
+.save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
+.save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
+.csparam nominal_vdd={vdd}
+
+.control
+let supply = nominal_vdd
+set supply = $&supply
+let half = nominal_vdd / 2
+set half = $&half
+let total_changes = 0
+
+* REFERENCE FROM A POWER-UP
+alterparam supply_start = 0
+reset
+option temp = 90
+tran 0.2u 150u
+let vref_powerup = v(xdut.vref)[length(v(xdut.vref)) - 1]
+set vref_powerup = $&vref_powerup
+echo reference from a power-up at 90 C: VREF $vref_powerup V
+alterparam supply_start = $supply
+
+foreach flag shdn warn
+  strcmp flag_differs $flag "shdn"
+  if $flag_differs = 0
+    set upper = tsh
+    set lower = tsl
+  else
+    set upper = twh
+    set lower = twl
+  end
+
+  * MID-BAND TEMPERATURE
+  * VPTAT rises faster than the taps, so VPTAT less the middle of the band rises with temperature.
+  reset
+  set low = 40
+  set high = 150
+  repeat 14
+    let middle = ($low + $high) / 2
+    set celsius = $&middle
+    option temp = $celsius
+    op
+    let above = v(xdut.vptat) gt (v(xdut.{$upper}) + v(xdut.{$lower})) / 2
+    if above gt 0
+      set high = $celsius
+    else
+      set low = $celsius
+    end
+  end
+  let band_mv = (v(xdut.{$upper}) - v(xdut.{$lower})) * 1e3
+  let under_upper_mv = (v(xdut.{$upper}) - v(xdut.vptat)) * 1e3
+  echo mid-band of $flag at $celsius C: band $&band_mv mV, VPTAT $&under_upper_mv mV under the upper tap
+
+  foreach start_level 0 $supply
+    let inverse = $supply - $start_level
+    if $flag_differs = 0
+      alterparam ic_shdn = $start_level
+      alterparam ic_shdn_b = $&inverse
+      alterparam ic_warn = $supply
+      alterparam ic_warn_b = 0
+    else
+      alterparam ic_warn = $start_level
+      alterparam ic_warn_b = $&inverse
+      alterparam ic_shdn = 0
+      alterparam ic_shdn_b = $supply
+    end
+    reset
+
+    * GUARDED OPERATING POINT, THEN THE STEPS
+    set target = $celsius
+    set attempt = 0
+    set good = 0
+    while ($good = 0) and ($attempt lt 4)
+      let shifted = $target + 0.002 * $attempt
+      set celsius = $&shifted
+      option temp = $celsius
+      op
+      let vref_settled = v(xdut.vref)
+      let va_vb = v(xdut.va) - v(xdut.vb)
+      let top = $supply + 0.05
+      let outside = (v(xdut.vref) gt top) + (v(xdut.vptat) gt top) + (v(xdut.pg) gt top) + (v(xdut.ibop) gt top)
+      let outside = outside + (v(xdut.va) gt top) + (v(xdut.vb) gt top) + (v(xdut.xbgr.e2) gt top) + (v(xdut.xbgr.e3) gt top)
+      let outside = outside + (v(xdut.tsh) gt top) + (v(xdut.tsl) gt top) + (v(xdut.twh) gt top) + (v(xdut.twl) gt top)
+      let outside = outside + (v(xdut.xladder.fine20) gt top) + (v(xdut.xladder.base_fine) gt top)
+      let outside = outside + (v(xdut.xopamp.first) gt top) + (v(xdut.xopamp.mirror) gt top)
+      let outside = outside + (v(xdut.xopamp.pbias) gt top) + (v(xdut.xopamp.tail) gt top)
+      let outside = outside + (v(xdut.vref) lt -0.05) + (v(xdut.vptat) lt -0.05) + (v(xdut.pg) lt -0.05) + (v(xdut.ibop) lt -0.05)
+      let outside = outside + (v(xdut.va) lt -0.05) + (v(xdut.vb) lt -0.05) + (v(xdut.xbgr.e2) lt -0.05) + (v(xdut.xbgr.e3) lt -0.05)
+      let outside = outside + (v(xdut.tsh) lt -0.05) + (v(xdut.tsl) lt -0.05) + (v(xdut.twh) lt -0.05) + (v(xdut.twl) lt -0.05)
+      let outside = outside + (v(xdut.xladder.fine20) lt -0.05) + (v(xdut.xladder.base_fine) lt -0.05)
+      let outside = outside + (v(xdut.xopamp.first) lt -0.05) + (v(xdut.xopamp.mirror) lt -0.05)
+      let outside = outside + (v(xdut.xopamp.pbias) lt -0.05) + (v(xdut.xopamp.tail) lt -0.05)
+      let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
+      set vref_settled = $&vref_settled
+      if plausible gt 0
+        tran 0.05u 85u
+        let vref_start = v(xdut.vref)[0]
+        if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
+          set good = 1
+        else
+          echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
+        end
+      else
+        echo false operating point at $celsius C, VREF $vref_settled V, VA - VB $&va_vb V, $&outside nodes outside the rails
+      end
+      let next = $attempt + 1
+      set attempt = $&next
+    end
+
+    * a run with no plausible start counts as a change, so the row fails
+    if $good = 0
+      echo no plausible operating point for $flag at $celsius C after four tries
+      let changes = 1
+    else
+      let level = v({$flag}) gt $half
+      let last = length(level) - 1
+      let changes = mean(abs(level[1,last] - level[0,last - 1])) * last
+      let start_wrong = abs(level[0] * $supply - $start_level) gt $half
+      let changes = changes + start_wrong
+      let lift_mv = (vecmax(v(xdut.vptat) - v(xdut.{$upper})) - (v(xdut.vptat)[0] - v(xdut.{$upper})[0])) * 1e3
+      let drop_mv = ((v(xdut.vptat)[0] - v(xdut.{$lower})[0]) - vecmin(v(xdut.vptat) - v(xdut.{$lower}))) * 1e3
+      echo $flag started at $start_level V: $&changes changes, VPTAT rises $&lift_mv mV toward the upper tap, falls $&drop_mv mV toward the lower
+    end
+    let total_changes = total_changes + changes
+  end
+end
+
+echo flag_changes = $&total_changes
+.endc
+.end
