@@ -1,5 +1,6 @@
 NOTIS bandgap loop gain at PG by Tian's method
-Vdd vdd 0 {vdd}
+.param supply_start={vdd}
+Vdd vdd 0 dc {vdd} pwl(0 {supply_start} 10u {vdd})
 Rsupply vdd vddi 10
 
 * The macro as in circuits/notis.spice, with the loop opened between the
@@ -43,29 +44,57 @@ Vprobe pg pgo dc 0 ac {probe_v}
 Iprobe 0 pg dc 0 ac {probe_i} pulse(0 {step_a} 20u 10n 10n 1 2)
 
 Btemp die_temp 0 v=temper
-.save v(pg) i(vprobe) v(vref) v(die_temp)
+.save v(pg) i(vprobe) v(vref) v(die_temp) v(va) v(vb) v(vptat) v(ibop) v(tsh) v(tsl) v(twh) v(twl)
+.save v(xbgr.e2) v(xbgr.e3) v(xladder.fine20) v(xladder.base_fine)
+.save v(xopamp.first) v(xopamp.mirror) v(xopamp.pbias) v(xopamp.tail)
+.csparam nominal_vdd={vdd}
 
 .control
-* operating point, moved by a few millidegrees where it is a false one
-op
-let corner_temp = v(die_temp)
+* REFERENCE FROM A POWER-UP
+alterparam supply_start = 0
+reset
+tran 0.2u 150u
+let vref_powerup = v(vref)[length(time) - 1]
+set vref_powerup = $&vref_powerup
+let corner_temp = v(die_temp)[0]
 set corner_temp = $&corner_temp
-set celsius = $corner_temp
-set attempt = 1
-let plausible = (v(vref) gt 0.9) and (v(vref) lt 1.4)
-while (plausible = 0) and ($attempt lt 4)
-  echo false operating point at $celsius C, VREF $&v(vref) V
+alterparam supply_start = nominal_vdd
+reset
+
+* OPERATING POINT
+* Judged against the power-up's VREF, and moved by a few millidegrees where Newton
+* lands on a false branch.
+set attempt = 0
+set plausible = 0
+while ($plausible = 0) and ($attempt lt 4)
   let shifted = $corner_temp + 0.002 * $attempt
   set celsius = $&shifted
   option temp = $celsius
   op
-  let plausible = (v(vref) gt 0.9) and (v(vref) lt 1.4)
+  let top = nominal_vdd + 0.05
+  let outside = (v(vref) gt top) + (v(vptat) gt top) + (v(pg) gt top) + (v(ibop) gt top)
+  let outside = outside + (v(va) gt top) + (v(vb) gt top) + (v(xbgr.e2) gt top) + (v(xbgr.e3) gt top)
+  let outside = outside + (v(tsh) gt top) + (v(tsl) gt top) + (v(twh) gt top) + (v(twl) gt top)
+  let outside = outside + (v(xladder.fine20) gt top) + (v(xladder.base_fine) gt top)
+  let outside = outside + (v(xopamp.first) gt top) + (v(xopamp.mirror) gt top)
+  let outside = outside + (v(xopamp.pbias) gt top) + (v(xopamp.tail) gt top)
+  let outside = outside + (v(vref) lt -0.05) + (v(vptat) lt -0.05) + (v(pg) lt -0.05) + (v(ibop) lt -0.05)
+  let outside = outside + (v(va) lt -0.05) + (v(vb) lt -0.05) + (v(xbgr.e2) lt -0.05) + (v(xbgr.e3) lt -0.05)
+  let outside = outside + (v(tsh) lt -0.05) + (v(tsl) lt -0.05) + (v(twh) lt -0.05) + (v(twl) lt -0.05)
+  let outside = outside + (v(xladder.fine20) lt -0.05) + (v(xladder.base_fine) lt -0.05)
+  let outside = outside + (v(xopamp.first) lt -0.05) + (v(xopamp.mirror) lt -0.05)
+  let outside = outside + (v(xopamp.pbias) lt -0.05) + (v(xopamp.tail) lt -0.05)
+  let va_vb = v(va) - v(vb)
+  let good = (abs(v(vref) - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
+  set plausible = $&good
+  if $plausible = 0
+    echo false operating point at $celsius C, VREF $&v(vref) V, VA - VB $&va_vb V, $&outside nodes outside the rails
+  end
   let next = $attempt + 1
   set attempt = $&next
 end
 let vref_op = v(vref)
-set plausible = $&plausible
-echo operating point at $celsius C, VREF $&vref_op V
+echo operating point at $celsius C, VREF $&vref_op V, power-up reference $vref_powerup V
 if $plausible = 0
   echo no plausible operating point after four tries, so the margin cannot be read
 end

@@ -7,12 +7,15 @@ Rsupply vdd vddi 10
 
 * TRIM PINS
 * Static pins from the host's registers, each through 1 kOhm, high at the supply.
-* The untrimmed code is 0000.
-.param code0=0 code1=0 code2=0 code3=0
-Etrim0 trim0_drive 0 vdd 0 {code0}
-Etrim1 trim1_drive 0 vdd 0 {code1}
-Etrim2 trim2_drive 0 vdd 0 {code2}
-Etrim3 trim3_drive 0 vdd 0 {code3}
+* The untrimmed code is 0000. A bench may write another code (new0..new3) in one
+* write with 100 ns edges between write_start and write_end.
+.param code0=0 code1=0 code2=0 code3=0 new0={code0} new1={code1} new2={code2} new3={code3}
+.param write_start=1 write_end=2
+Vtrim_write trim_write 0 pwl(0 0 {write_start} 0 {write_start + 100n} 1 {write_end} 1 {write_end + 100n} 0)
+Btrim0 trim0_drive 0 v = v(vdd) * ({code0} + ({new0} - {code0}) * v(trim_write))
+Btrim1 trim1_drive 0 v = v(vdd) * ({code1} + ({new1} - {code1}) * v(trim_write))
+Btrim2 trim2_drive 0 v = v(vdd) * ({code2} + ({new2} - {code2}) * v(trim_write))
+Btrim3 trim3_drive 0 v = v(vdd) * ({code3} + ({new3} - {code3}) * v(trim_write))
 Rtrim0 trim0_drive trim0 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
@@ -34,3 +37,13 @@ Cload_shdn shdn 0 20f
 .nodeset v(xdut.tsh)=0.62 v(xdut.tsl)=0.61 v(xdut.twh)=0.58 v(xdut.twl)=0.57
 .nodeset v(xdut.xladder.fine20)=0.64 v(xdut.xladder.base_fine)=0.55
 .nodeset v(xdut.xopamp.first)=0.55 v(xdut.xopamp.mirror)=0.56 v(xdut.xopamp.pbias)=1.49 v(xdut.xopamp.tail)=1.04
+
+* PINNED CORE
+* A transient started from a guarded operating point holds the core's nodes at that
+* point, because the transient's own operating point, with the flags held by .ic,
+* can land on another false branch. Zero matches a supply that starts at zero.
+.param pin_vref=0 pin_pg=0 pin_va=0 pin_vb=0 pin_vptat=0 pin_ibop=0 pin_e2=0 pin_e3=0 pin_fine20=0 pin_base_fine=0 pin_first=0 pin_mirror=0 pin_pbias=0 pin_tail=0
+.ic v(xdut.vref)={pin_vref} v(xdut.pg)={pin_pg} v(xdut.va)={pin_va} v(xdut.vb)={pin_vb}
+.ic v(xdut.vptat)={pin_vptat} v(xdut.ibop)={pin_ibop} v(xdut.xbgr.e2)={pin_e2} v(xdut.xbgr.e3)={pin_e3}
+.ic v(xdut.xladder.fine20)={pin_fine20} v(xdut.xladder.base_fine)={pin_base_fine} v(xdut.xopamp.first)={pin_first} v(xdut.xopamp.mirror)={pin_mirror}
+.ic v(xdut.xopamp.pbias)={pin_pbias} v(xdut.xopamp.tail)={pin_tail}

@@ -6,22 +6,65 @@ Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 Btemp die_temp 0 v=temper
 
 .save v(vddi) v(xdut.vref) v(shdn) v(warn) v(die_temp)
+.save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
+.save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
+.save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
 .csparam nominal_vdd={vdd}
 
 .control
-* settled reference at this corner
-op
-let vref_settled = v(xdut.vref)
-let celsius = v(die_temp)
-echo settled reference $&vref_settled V at $&celsius C
+* POWER-UP
+tran 0.1u 150u
+set powerup = $curplot
+let vref_powerup = v(xdut.vref)[length(time) - 1]
+set vref_powerup = $&vref_powerup
+let celsius = v(die_temp)[0]
+set corner_temp = $&celsius
+
+* SETTLED REFERENCE
+* From an operating point at this corner, judged against the power-up's final VREF,
+* and moved by 2 mC where Newton lands on a false branch.
+set attempt = 0
+set good = 0
+while ($good = 0) and ($attempt lt 4)
+  let shifted = $corner_temp + 0.002 * $attempt
+  set celsius = $&shifted
+  option temp = $celsius
+  op
+  let top = nominal_vdd + 0.05
+  let outside = (v(xdut.vref) gt top) + (v(xdut.vptat) gt top) + (v(xdut.pg) gt top) + (v(xdut.ibop) gt top)
+  let outside = outside + (v(xdut.va) gt top) + (v(xdut.vb) gt top) + (v(xdut.xbgr.e2) gt top) + (v(xdut.xbgr.e3) gt top)
+  let outside = outside + (v(xdut.tsh) gt top) + (v(xdut.tsl) gt top) + (v(xdut.twh) gt top) + (v(xdut.twl) gt top)
+  let outside = outside + (v(xdut.xladder.fine20) gt top) + (v(xdut.xladder.base_fine) gt top)
+  let outside = outside + (v(xdut.xopamp.first) gt top) + (v(xdut.xopamp.mirror) gt top)
+  let outside = outside + (v(xdut.xopamp.pbias) gt top) + (v(xdut.xopamp.tail) gt top)
+  let outside = outside + (v(xdut.vref) lt -0.05) + (v(xdut.vptat) lt -0.05) + (v(xdut.pg) lt -0.05) + (v(xdut.ibop) lt -0.05)
+  let outside = outside + (v(xdut.va) lt -0.05) + (v(xdut.vb) lt -0.05) + (v(xdut.xbgr.e2) lt -0.05) + (v(xdut.xbgr.e3) lt -0.05)
+  let outside = outside + (v(xdut.tsh) lt -0.05) + (v(xdut.tsl) lt -0.05) + (v(xdut.twh) lt -0.05) + (v(xdut.twl) lt -0.05)
+  let outside = outside + (v(xdut.xladder.fine20) lt -0.05) + (v(xdut.xladder.base_fine) lt -0.05)
+  let outside = outside + (v(xdut.xopamp.first) lt -0.05) + (v(xdut.xopamp.mirror) lt -0.05)
+  let outside = outside + (v(xdut.xopamp.pbias) lt -0.05) + (v(xdut.xopamp.tail) lt -0.05)
+  let va_vb = v(xdut.va) - v(xdut.vb)
+  let plausible = (abs(v(xdut.vref) - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
+  let vref_settled = v(xdut.vref)
+  set vref_settled = $&vref_settled
+  if plausible gt 0
+    set good = 1
+  else
+    echo false operating point at $celsius C, VREF $vref_settled V, VA - VB $&va_vb V, $&outside nodes outside the rails
+  end
+  let next = $attempt + 1
+  set attempt = $&next
+end
+echo settled reference $vref_settled V at $celsius C, power-up reference $vref_powerup V
+setplot $powerup
 
 * states that the temperature requires, outside every allowed trip band
+let celsius = v(die_temp)[0]
 let shdn_high = celsius ge 117
 let shdn_low = celsius le 85
 let warn_high = celsius ge 92
 let warn_low = celsius le 60
 let judged = (shdn_high + shdn_low) * (warn_high + warn_low)
-set vref_settled = $&vref_settled
 set shdn_high = $&shdn_high
 set shdn_low = $&shdn_low
 set warn_high = $&warn_high
@@ -31,7 +74,6 @@ if $judged = 0
   echo no required flag state at $&celsius C, so the flags cannot be judged here
 end
 
-tran 0.1u 150u
 let vdd = nominal_vdd
 let vref = v(xdut.vref)
 
@@ -59,7 +101,12 @@ if $judged = 0
   let valid_us = 1e3
 end
 
-echo vref_settle_us = $&settle_us
-echo flags_valid_us = $&valid_us
+* no figure without a plausible settled reference
+if $good = 0
+  echo no plausible operating point after four tries, so the settling cannot be judged
+else
+  echo vref_settle_us = $&settle_us
+  echo flags_valid_us = $&valid_us
+end
 .endc
 .end

@@ -11,6 +11,7 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 5u {vsupply} 5.1u {vsupply - step_mv
 .save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
 .save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
 .save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
+.save v(xdut.xshdn.in_filtered) v(xdut.xshdn.ref_filtered) v(xdut.xwarn.in_filtered) v(xdut.xwarn.ref_filtered)
 .csparam nominal_vdd={vdd}
 
 .control
@@ -103,6 +104,36 @@ foreach flag shdn warn
       let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
       set vref_settled = $&vref_settled
       if plausible gt 0
+        let pin = v(xdut.vref)
+        alterparam pin_vref = $&pin
+        let pin = v(xdut.pg)
+        alterparam pin_pg = $&pin
+        let pin = v(xdut.va)
+        alterparam pin_va = $&pin
+        let pin = v(xdut.vb)
+        alterparam pin_vb = $&pin
+        let pin = v(xdut.vptat)
+        alterparam pin_vptat = $&pin
+        let pin = v(xdut.ibop)
+        alterparam pin_ibop = $&pin
+        let pin = v(xdut.xbgr.e2)
+        alterparam pin_e2 = $&pin
+        let pin = v(xdut.xbgr.e3)
+        alterparam pin_e3 = $&pin
+        let pin = v(xdut.xladder.fine20)
+        alterparam pin_fine20 = $&pin
+        let pin = v(xdut.xladder.base_fine)
+        alterparam pin_base_fine = $&pin
+        let pin = v(xdut.xopamp.first)
+        alterparam pin_first = $&pin
+        let pin = v(xdut.xopamp.mirror)
+        alterparam pin_mirror = $&pin
+        let pin = v(xdut.xopamp.pbias)
+        alterparam pin_pbias = $&pin
+        let pin = v(xdut.xopamp.tail)
+        alterparam pin_tail = $&pin
+        reset
+        option temp = $celsius
         tran 0.05u 85u
         let vref_start = v(xdut.vref)[0]
         if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
@@ -127,9 +158,15 @@ foreach flag shdn warn
       let changes = mean(abs(level[1,last] - level[0,last - 1])) * last
       let start_wrong = abs(level[0] * $supply - $start_level) gt $half
       let changes = changes + start_wrong
-      let lift_mv = (vecmax(v(xdut.vptat) - v(xdut.{$upper})) - (v(xdut.vptat)[0] - v(xdut.{$upper})[0])) * 1e3
-      let drop_mv = ((v(xdut.vptat)[0] - v(xdut.{$lower})[0]) - vecmin(v(xdut.vptat) - v(xdut.{$lower}))) * 1e3
-      echo $flag started at $start_level V: $&changes changes, VPTAT rises $&lift_mv mV toward the upper tap, falls $&drop_mv mV toward the lower
+
+      * closest approach of the comparator's filtered inputs, positive while the state holds
+      let gap = v(xdut.x{$flag}.ref_filtered) - v(xdut.x{$flag}.in_filtered)
+      if $start_level gt 0
+        let gap = -gap
+      end
+      let closest_mv = vecmin(gap) * 1e3
+      let swing_mv = (vecmax(v(xdut.vptat) - v(xdut.{$upper})) - vecmin(v(xdut.vptat) - v(xdut.{$upper}))) * 1e3
+      echo $flag started at $start_level V: $&changes changes, inputs come within $&closest_mv mV, VPTAT swings $&swing_mv mV against the tap
     end
     let total_changes = total_changes + changes
   end

@@ -1,4 +1,4 @@
-NOTIS whole circuit: power-up cold and hot, and a state-started run
+NOTIS whole circuit: power-up cold and hot, a state-started run and a trim write
 .param supply_start=0
 Vdd vdd 0 dc {vdd} pwl(0 {supply_start} 10u {vdd})
 .include benches/notis_dut.inc
@@ -9,7 +9,10 @@ Vdd vdd 0 dc {vdd} pwl(0 {supply_start} 10u {vdd})
 .ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(xdut.xshdn.ref)={ic_shdn_ref}
 .ic v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b} v(xdut.xwarn.ref)={ic_warn_ref}
 
-.save v(shdn) v(warn) v(xdut.vref) v(xdut.tsl) v(xdut.twh)
+.save v(shdn) v(warn) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
+.save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
+.save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
+.save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
 .csparam nominal_vdd={vdd}
 
 .control
@@ -24,40 +27,143 @@ foreach celsius -40 125
   let last = length(time) - 1
   let shdn_end = v(shdn)[last]
   let warn_end = v(warn)[last]
+  let balance = abs(v(xdut.va)[last] - v(xdut.vb)[last])
   if $celsius gt 0
-    let right = (shdn_end gt 0.9 * vdd) * (warn_end gt 0.9 * vdd)
+    let right = (shdn_end gt 0.9 * vdd) * (warn_end gt 0.9 * vdd) * (balance lt 1e-3)
+    let vref_powerup = v(xdut.vref)[last]
+    set vref_powerup = $&vref_powerup
   else
-    let right = (shdn_end lt 0.1 * vdd) * (warn_end lt 0.1 * vdd)
+    let right = (shdn_end lt 0.1 * vdd) * (warn_end lt 0.1 * vdd) * (balance lt 1e-3)
   end
-  echo power-up at $celsius C: SHDN $&shdn_end V, WARN $&warn_end V, right $&right
+  echo power-up at $celsius C: SHDN $&shdn_end V, WARN $&warn_end V, VA - VB $&balance V, right $&right
   let all_right = all_right * right
 end
 
 * STATE-STARTED AT 92.5 C, BOTH FLAGS WRONG
-set celsius = 92.5
+* The pins then write code +7 at 20 us and 0000 again at 35 us, each in one write.
+* The new taps raise the shutdown trip, so SHDN must stay low through both writes.
 alterparam supply_start = $vdd
-reset
-option temp = $celsius
-op
-let tsl = v(xdut.tsl)
-let twh = v(xdut.twh)
-alterparam ic_shdn = $vdd
-alterparam ic_shdn_b = 0
-alterparam ic_shdn_ref = $&tsl
-alterparam ic_warn = 0
-alterparam ic_warn_b = $vdd
-alterparam ic_warn_ref = $&twh
-reset
-option temp = $celsius
-tran 0.05u 50u
-let last = length(time) - 1
-let shdn_start = v(shdn)[0]
-let warn_start = v(warn)[0]
-let shdn_end = v(shdn)[last]
-let warn_end = v(warn)[last]
-let right = (shdn_start gt 0.9 * vdd) * (warn_start lt 0.1 * vdd) * (shdn_end lt 0.1 * vdd) * (warn_end gt 0.9 * vdd)
-echo started at $celsius C with SHDN $&shdn_start V and WARN $&warn_start V: ends SHDN $&shdn_end V, WARN $&warn_end V, right $&right
-let all_right = all_right * right
+alterparam new0 = 1
+alterparam new1 = 1
+alterparam new2 = 1
+alterparam write_start = 20u
+alterparam write_end = 35u
+set target = 92.5
+set attempt = 0
+set good = 0
+while ($good = 0) and ($attempt lt 4)
+  let shifted = $target + 0.002 * $attempt
+  set celsius = $&shifted
+  alterparam ic_shdn = 0
+  alterparam ic_shdn_b = 0
+  alterparam ic_shdn_ref = 0
+  alterparam ic_warn = 0
+  alterparam ic_warn_b = 0
+  alterparam ic_warn_ref = 0
+  reset
+  option temp = $celsius
+  op
+
+  * operating point against the power-up's reference
+  let top = $vdd + 0.05
+  let outside = (v(xdut.vref) gt top) + (v(xdut.vptat) gt top) + (v(xdut.pg) gt top) + (v(xdut.ibop) gt top)
+  let outside = outside + (v(xdut.va) gt top) + (v(xdut.vb) gt top) + (v(xdut.xbgr.e2) gt top) + (v(xdut.xbgr.e3) gt top)
+  let outside = outside + (v(xdut.tsh) gt top) + (v(xdut.tsl) gt top) + (v(xdut.twh) gt top) + (v(xdut.twl) gt top)
+  let outside = outside + (v(xdut.xladder.fine20) gt top) + (v(xdut.xladder.base_fine) gt top)
+  let outside = outside + (v(xdut.xopamp.first) gt top) + (v(xdut.xopamp.mirror) gt top)
+  let outside = outside + (v(xdut.xopamp.pbias) gt top) + (v(xdut.xopamp.tail) gt top)
+  let outside = outside + (v(xdut.vref) lt -0.05) + (v(xdut.vptat) lt -0.05) + (v(xdut.pg) lt -0.05) + (v(xdut.ibop) lt -0.05)
+  let outside = outside + (v(xdut.va) lt -0.05) + (v(xdut.vb) lt -0.05) + (v(xdut.xbgr.e2) lt -0.05) + (v(xdut.xbgr.e3) lt -0.05)
+  let outside = outside + (v(xdut.tsh) lt -0.05) + (v(xdut.tsl) lt -0.05) + (v(xdut.twh) lt -0.05) + (v(xdut.twl) lt -0.05)
+  let outside = outside + (v(xdut.xladder.fine20) lt -0.05) + (v(xdut.xladder.base_fine) lt -0.05)
+  let outside = outside + (v(xdut.xopamp.first) lt -0.05) + (v(xdut.xopamp.mirror) lt -0.05)
+  let outside = outside + (v(xdut.xopamp.pbias) lt -0.05) + (v(xdut.xopamp.tail) lt -0.05)
+  let va_vb = v(xdut.va) - v(xdut.vb)
+  let plausible = (abs(v(xdut.vref) - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
+  let tsl = v(xdut.tsl)
+  let twh = v(xdut.twh)
+  let vref_settled = v(xdut.vref)
+  set vref_settled = $&vref_settled
+  if plausible gt 0
+    alterparam ic_shdn = $vdd
+    alterparam ic_shdn_b = 0
+    alterparam ic_shdn_ref = $&tsl
+    alterparam ic_warn = 0
+    alterparam ic_warn_b = $vdd
+    alterparam ic_warn_ref = $&twh
+    let pin = v(xdut.vref)
+    alterparam pin_vref = $&pin
+    let pin = v(xdut.pg)
+    alterparam pin_pg = $&pin
+    let pin = v(xdut.va)
+    alterparam pin_va = $&pin
+    let pin = v(xdut.vb)
+    alterparam pin_vb = $&pin
+    let pin = v(xdut.vptat)
+    alterparam pin_vptat = $&pin
+    let pin = v(xdut.ibop)
+    alterparam pin_ibop = $&pin
+    let pin = v(xdut.xbgr.e2)
+    alterparam pin_e2 = $&pin
+    let pin = v(xdut.xbgr.e3)
+    alterparam pin_e3 = $&pin
+    let pin = v(xdut.xladder.fine20)
+    alterparam pin_fine20 = $&pin
+    let pin = v(xdut.xladder.base_fine)
+    alterparam pin_base_fine = $&pin
+    let pin = v(xdut.xopamp.first)
+    alterparam pin_first = $&pin
+    let pin = v(xdut.xopamp.mirror)
+    alterparam pin_mirror = $&pin
+    let pin = v(xdut.xopamp.pbias)
+    alterparam pin_pbias = $&pin
+    let pin = v(xdut.xopamp.tail)
+    alterparam pin_tail = $&pin
+    reset
+    option temp = $celsius
+    tran 0.05u 50u
+    let vref_start = v(xdut.vref)[0]
+    if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
+      set good = 1
+    else
+      echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
+    end
+  else
+    echo false operating point at $celsius C, VREF $vref_settled V, VA - VB $&va_vb V, $&outside nodes outside the rails
+  end
+  let next = $attempt + 1
+  set attempt = $&next
+end
+
+if $good = 0
+  echo no plausible operating point at 92.5 C after four tries
+  let all_right = 0
+else
+  let last = length(time) - 1
+  let shdn_start = v(shdn)[0]
+  let warn_start = v(warn)[0]
+  let shdn_end = v(shdn)[last]
+  let warn_end = v(warn)[last]
+  let right = (shdn_start gt 0.9 * vdd) * (warn_start lt 0.1 * vdd) * (shdn_end lt 0.1 * vdd) * (warn_end gt 0.9 * vdd)
+  echo started at $celsius C with SHDN $&shdn_start V and WARN $&warn_start V: ends SHDN $&shdn_end V, WARN $&warn_end V, right $&right
+  let all_right = all_right * right
+
+  * TRIM WRITE
+  * Seven half units of the fine section, one per code step.
+  meas tran tsh_before find v(xdut.tsh) at=19u
+  meas tran tsh_written find v(xdut.tsh) at=34u
+  meas tran tsh_after find v(xdut.tsh) at=50u
+  meas tran tsl_before find v(xdut.tsl) at=19u
+  meas tran tsl_written find v(xdut.tsl) at=34u
+  meas tran shdn_highest max v(shdn) from=15u to=50u
+  let half_unit = (tsh_before - tsl_before) / 4
+  let moved = (tsh_written - tsh_before) / half_unit
+  let moved_low = (tsl_written - tsl_before) / half_unit
+  let returned = abs(tsh_after - tsh_before) / half_unit
+  let right = (abs(moved - 7) lt 0.2) * (abs(moved_low - 7) lt 0.2) * (returned lt 0.05) * (shdn_highest lt 0.1 * vdd)
+  echo trim write: TSH moved $&moved steps and TSL $&moved_low steps, back within $&returned steps, SHDN highest $&shdn_highest V, right $&right
+  let all_right = all_right * right
+end
 
 echo function_ok = $&all_right
 .endc

@@ -1,11 +1,21 @@
 .subckt notis_comp VDD VSS IN REFH REFL OUT BIASP
 
 * INPUT PAIR
-* The pair sits in its own n-well tied to the tail, which saves the body effect on VSG
-* and keeps the tail saturated at 1.62 V with inputs up to 0.68 V.
+* The pair's body is VDD. Tied to the tail it left the pair 54 mV of VSD at fs, 105 C, in
+* triode; the body effect lifts the tail and keeps every input device at least 0.12 V
+* above VDSAT at all five corners.
 XMTAIL tail BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58 ; 0.7 uA from the core mirror
-XMIN left IN tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 360 um2 for 0.8 mV offset
-XMREF stage1 ref tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XMIN left in_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 360 um2 for 0.8 mV offset
+XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* INPUT FILTERS
+* A supply step moves VPTAT against the taps by up to 50 mV for about 1.5 us while the
+* core's loop recovers. Both inputs pass the same 5.5 us low-pass, so the difference
+* is filtered and no DC error is added (the gates draw no current).
+XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.69 l=345 ; 1 MOhm
+XCFIN in_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; 5.5 pF
+XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.69 l=345
+XCFREF ref_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
 
 * MIRROR LOAD
 XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair
