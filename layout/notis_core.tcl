@@ -1,55 +1,84 @@
-# BANDGAP CORE HELPERS
+# SHARED HELPERS
 
-proc notis_bgr_um {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]um
+# Cell coordinates are drawing coordinates plus this offset
+set notis_offset 0.0
+
+proc notis_um {value} {
+    return [format %.3f [expr {round(($value + $::notis_offset) / 0.005) * 0.005}]]um
 }
 
-proc notis_bgr_box {x1 y1 x2 y2} {
-    box values [notis_bgr_um [expr {min($x1, $x2)}]] [notis_bgr_um [expr {min($y1, $y2)}]] \
-        [notis_bgr_um [expr {max($x1, $x2)}]] [notis_bgr_um [expr {max($y1, $y2)}]]
+proc notis_box {x1 y1 x2 y2} {
+    box values [notis_um [expr {min($x1, $x2)}]] [notis_um [expr {min($y1, $y2)}]] \
+        [notis_um [expr {max($x1, $x2)}]] [notis_um [expr {max($y1, $y2)}]]
 }
 
-proc notis_bgr_rect {layer x1 y1 x2 y2} {
-    notis_bgr_box $x1 $y1 $x2 $y2
-    paint $layer
+proc notis_paint {layers x1 y1 x2 y2} {
+    notis_box $x1 $y1 $x2 $y2
+    foreach layer $layers {
+        paint $layer
+    }
 }
 
-# Cut boxes centred on (x, y); the kit's procs add the metal enclosures.
-proc notis_bgr_via {kind x y {w 0.32} {h 0.32}} {
-    notis_bgr_box [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
-    switch $kind {
-        mcon {sky130::mcon_draw}
-        via1 {sky130::via1_draw}
-        via2 {sky130::via2_draw}
-        stack {
-            sky130::via1_draw
-            sky130::via2_draw
+proc notis_label {name layer x1 y1 x2 y2} {
+    notis_box $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+proc notis_place {cell x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [notis_um $x] [notis_um $y]
+}
+
+# Cuts centred on (x, y), with the metal below and above grown around them by {x y} or by
+# one value on all sides. By default the metals grow as the kit's via procs grow them.
+proc notis_via {cuts x y width height {below ""} {above ""}} {
+    foreach cut $cuts {
+        lassign [dict get {mcon {li m1} via1 {m1 m2} via2 {m2 m3} via3 {m3 m4}} $cut] lower upper
+        set kit [dict get {
+            mcon {0 {0.06 0.03}} via1 {{0.05 0} {0 0.05}}
+            via2 {{0 0.05} {0.05 0.025}} via3 {{0.05 0} 0.005}
+        } $cut]
+        if {$cut eq "mcon" && $width < $height} {
+            set kit {0 {0.03 0.06}}
+        }
+
+        # Metals first, so that the cut stays on top
+        set defaults [concat $kit 0]
+        foreach layer [list $lower $upper $cut] grow [list $below $above 0] default $defaults {
+            if {$grow eq ""} {
+                set grow $default
+            }
+            lassign [concat $grow $grow] grow_x grow_y
+            set half_x [expr {$width / 2.0 + $grow_x}]
+            set half_y [expr {$height / 2.0 + $grow_y}]
+            notis_paint $layer [expr {$x - $half_x}] [expr {$y - $half_y}] \
+                [expr {$x + $half_x}] [expr {$y + $half_y}]
         }
     }
 }
 
-proc notis_bgr_label {name layer x1 y1 x2 y2} {
-    notis_bgr_box $x1 $y1 $x2 $y2
-    label $name c $layer
-}
-
-proc notis_bgr_place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [notis_bgr_um $x] [notis_bgr_um $y]
-}
-
-# The kit's guard ring proc sets FIXED_BBOX on the edit cell, so rings are
-# drawn only inside the device cells.
-proc notis_bgr_tap_ring {x y width height} {
-    set parameters [dict merge $sky130::ruleset {
-        plus_diff_type nsd plus_contact_type nsc sub_type nwell
-        full_metal 1 viagl 100 viagr 100
-    }]
-    notis_bgr_box $x $y $x $y
+# Kit tap ring centred on (x, y), first metal on its left and right sides only: on all four
+# sides the corners' mcon cuts would stand too close. The kit's proc sets FIXED_BBOX on the
+# edit cell.
+proc notis_tap_ring {well x y width height} {
+    set kind [dict get {
+        nwell {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
+        psub {plus_diff_type psd plus_contact_type psc sub_type psub}
+    } $well]
+    set parameters [dict merge $sky130::ruleset $kind {full_metal 1 viagl 100 viagr 100}]
+    notis_box $x $y $x $y
     sky130::guard_ring $width $height $parameters
 }
 
-# PLACEMENT
+# One kit device in a cell of its own
+proc notis_device {cell device parameters} {
+    cellname create $cell
+    pushstack $cell
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
+    popstack
+}
+
+# BANDGAP CORE PLACEMENT
 
 proc notis_bgr_origin {part} {
     return [dict get {
@@ -95,25 +124,25 @@ proc notis_bgr_mirror_row {} {
     set span [notis_bgr_mirror_span]
 
     load notis_bgr_mirrors
-    notis_bgr_place $dummy 0 0
+    notis_place $dummy 0 0
     set k 0
     foreach device [notis_bgr_mirror_order] {
         # M3 fingers are 0.25 um narrower: lift them so that every gate
         # contact lies on one line under the PG bar.
         if {$device == "M3"} {
-            notis_bgr_place $narrow [notis_bgr_mirror_drain $k] 0.125
+            notis_place $narrow [notis_bgr_mirror_drain $k] 0.125
         } else {
-            notis_bgr_place $pair [notis_bgr_mirror_drain $k] 0
+            notis_place $pair [notis_bgr_mirror_drain $k] 0
         }
         incr k
     }
-    notis_bgr_place $dummy $span 0
+    notis_place $dummy $span 0
 
     # dummy gates to their outer sources
-    notis_bgr_rect m1 -10.26 6.0 -9.9 6.505
-    notis_bgr_rect m1 [expr {$span + 9.9}] 6.0 [expr {$span + 10.26}] 6.505
+    notis_paint m1 -10.26 6.0 -9.9 6.505
+    notis_paint m1 [expr {$span + 9.9}] 6.0 [expr {$span + 10.26}] 6.505
 
-    notis_bgr_tap_ring [expr {$span / 2}] -0.18 [expr {$span + 22.0}] 14.6
+    notis_tap_ring nwell [expr {$span / 2}] -0.18 [expr {$span + 22.0}] 14.6
 }
 
 proc notis_bgr_mirror_wiring {} {
@@ -125,18 +154,18 @@ proc notis_bgr_mirror_wiring {} {
     set last [expr {$x0 + [notis_bgr_mirror_drain 7] + 20.125}]
     set bottom [expr {$y0 + 6.275}]
     set top [expr {$y0 + 9.275}]
-    notis_bgr_rect m1 $first $bottom $last $top
-    notis_bgr_rect m2 $first [expr {$bottom + 0.5}] $last $top
+    notis_paint m1 $first $bottom $last $top
+    notis_paint m2 $first [expr {$bottom + 0.5}] $last $top
     for {set x [expr {$first + 2.0}]} {$x < $last - 2.0} {set x [expr {$x + 10.0}]} {
-        notis_bgr_via via1 $x [expr {$top - 1.0}] 1.5 1.5
+        notis_via via1 $x [expr {$top - 1.0}] 1.5 1.5
     }
-    notis_bgr_label PG m1 [expr {$first + 1.0}] $bottom [expr {$first + 3.0}] $top
+    notis_label PG m1 [expr {$first + 1.0}] $bottom [expr {$first + 3.0}] $top
 
     # VDD strip to every source and the ring sides
     set y [expr {$y0 - 0.2}]
     set left [expr {$x0 - 11.0}]
     set right [expr {$x0 + $span + 11.0}]
-    notis_bgr_rect m2 $left [expr {$y - 1.0}] $right [expr {$y + 1.0}]
+    notis_paint m2 $left [expr {$y - 1.0}] $right [expr {$y + 1.0}]
     set sources [list $left $right]
     foreach x [list 0.0 $span] {
         lappend sources [expr {$x0 + $x - 10.145}] [expr {$x0 + $x + 10.145}]
@@ -146,24 +175,24 @@ proc notis_bgr_mirror_wiring {} {
         lappend sources [expr {$x - 20.29}] [expr {$x + 20.29}]
     }
     foreach x $sources {
-        notis_bgr_via via1 $x $y 0.26 1.6
+        notis_via via1 $x $y 0.26 1.6
     }
-    notis_bgr_label VDD m2 [expr {$left + 1.0}] [expr {$y - 1.0}] [expr {$left + 4.0}] [expr {$y + 1.0}]
+    notis_label VDD m2 [expr {$left + 1.0}] [expr {$y - 1.0}] [expr {$left + 4.0}] [expr {$y + 1.0}]
 
     # drains down to their tracks
     set start [expr {$x0 - 2.0}]
     set end [expr {$x0 + [notis_bgr_mirror_drain 7] + 4.0}]
     foreach net {VREF VA VB VPTAT} {
         set y [notis_bgr_drain_track $net]
-        notis_bgr_rect m2 $start [expr {$y - 0.4}] $end [expr {$y + 0.4}]
-        notis_bgr_label $net m2 $start [expr {$y - 0.4}] [expr {$start + 2.0}] [expr {$y + 0.4}]
+        notis_paint m2 $start [expr {$y - 0.4}] $end [expr {$y + 0.4}]
+        notis_label $net m2 $start [expr {$y - 0.4}] [expr {$start + 2.0}] [expr {$y + 0.4}]
     }
     set k 0
     foreach device [notis_bgr_mirror_order] {
         set x [expr {$x0 + [notis_bgr_mirror_drain $k]}]
         set y [notis_bgr_drain_track [dict get {M1 VA M2 VB M3 VREF M4 VPTAT} $device]]
-        notis_bgr_rect m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y0 - 6.0}]
-        notis_bgr_via via1 $x $y 0.5 0.5
+        notis_paint m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y0 - 6.0}]
+        notis_via via1 $x $y 0.5 0.5
         incr k
     }
 }
@@ -176,8 +205,8 @@ proc notis_bgr_bias_stack {} {
     set stack [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 20 l 20 nf 4 guard 0 botc 0]
     load notis_bgr_bias
-    notis_bgr_place $stack 0 0
-    notis_bgr_tap_ring 0 -0.18 82.8 22.2
+    notis_place $stack 0 0
+    notis_tap_ring nwell 0 -0.18 82.8 22.2
 }
 
 proc notis_bgr_bias_wiring {} {
@@ -188,49 +217,45 @@ proc notis_bgr_bias_wiring {} {
     set y [expr {$y0 - 12.5}]
     foreach k {0 2 4} {
         set x [expr {$x0 + [lindex $columns $k]}]
-        notis_bgr_rect m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y0 - 9.8}]
-        notis_bgr_via via1 $x $y 0.5 0.5
+        notis_paint m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y0 - 9.8}]
+        notis_via via1 $x $y 0.5 0.5
     }
-    notis_bgr_rect m2 [expr {$x0 - 41.0}] [expr {$y - 0.4}] [expr {$x0 + 41.0}] [expr {$y + 0.4}]
-    notis_bgr_label IBOP_MID m2 [expr {$x0 - 41.0}] [expr {$y - 0.4}] [expr {$x0 - 39.0}] [expr {$y + 0.4}]
+    notis_paint m2 [expr {$x0 - 41.0}] [expr {$y - 0.4}] [expr {$x0 + 41.0}] [expr {$y + 0.4}]
+    notis_label IBOP_MID m2 [expr {$x0 - 41.0}] [expr {$y - 0.4}] [expr {$x0 - 39.0}] [expr {$y + 0.4}]
     set x [expr {$x0 + [lindex $columns 3]}]
     set y [expr {$y0 - 14.1}]
-    notis_bgr_rect m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y0 - 9.8}]
-    notis_bgr_via via1 $x $y 0.5 0.5
-    notis_bgr_rect m2 [expr {$x - 2.0}] [expr {$y - 0.4}] [expr {$x0 + 41.0}] [expr {$y + 0.4}]
-    notis_bgr_label IBOP m2 [expr {$x0 + 39.0}] [expr {$y - 0.4}] [expr {$x0 + 41.0}] [expr {$y + 0.4}]
+    notis_paint m1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y0 - 9.8}]
+    notis_via via1 $x $y 0.5 0.5
+    notis_paint m2 [expr {$x - 2.0}] [expr {$y - 0.4}] [expr {$x0 + 41.0}] [expr {$y + 0.4}]
+    notis_label IBOP m2 [expr {$x0 + 39.0}] [expr {$y - 0.4}] [expr {$x0 + 41.0}] [expr {$y + 0.4}]
 
     # VDD: source column and ring sides, up to the row's strip
     set y [expr {$y0 - 0.2}]
-    notis_bgr_rect m2 [expr {$x0 - 41.4}] [expr {$y - 1.0}] [expr {$x0 + 41.4}] [expr {$y + 1.0}]
+    notis_paint m2 [expr {$x0 - 41.4}] [expr {$y - 1.0}] [expr {$x0 + 41.4}] [expr {$y + 1.0}]
     foreach x [list [expr {$x0 - 41.4}] [expr {$x0 + 41.4}] [expr {$x0 - 20.29}]] {
-        notis_bgr_via via1 $x $y 0.26 1.6
+        notis_via via1 $x $y 0.26 1.6
     }
     set x [expr {$x0 - 30.0}]
     set row_y [expr {[lindex [notis_bgr_origin mirrors] 1] - 0.2}]
-    notis_bgr_rect m3 [expr {$x - 2.0}] [expr {$y - 1.0}] [expr {$x + 2.0}] [expr {$row_y + 1.0}]
-    notis_bgr_via via2 $x $y 3.6 1.6
-    notis_bgr_via via2 $x $row_y 3.6 1.6
+    notis_paint m3 [expr {$x - 2.0}] [expr {$y - 1.0}] [expr {$x + 2.0}] [expr {$row_y + 1.0}]
+    notis_via via2 $x $y 3.6 1.6
+    notis_via via2 $x $row_y 3.6 1.6
 
     # PG strap from the row's bar down to the stack's gates
     set bottom [expr {$y0 + 10.025}]
     set top [expr {$y0 + 12.5}]
     set row_top [expr {[lindex [notis_bgr_origin mirrors] 1] + 9.275}]
-    notis_bgr_rect m1 [expr {$x0 - 40.415}] $bottom [expr {$x0 + 40.415}] $top
-    notis_bgr_rect m3 [expr {$x0 - 2.0}] [expr {$bottom + 0.3}] [expr {$x0 + 2.0}] $row_top
-    notis_bgr_via stack $x0 [expr {($bottom + $top) / 2}] 3.6 1.6
-    notis_bgr_via stack $x0 [expr {$row_top - 1.0}] 3.6 1.6
+    notis_paint m1 [expr {$x0 - 40.415}] $bottom [expr {$x0 + 40.415}] $top
+    notis_paint m3 [expr {$x0 - 2.0}] [expr {$bottom + 0.3}] [expr {$x0 + 2.0}] $row_top
+    notis_via {via1 via2} $x0 [expr {($bottom + $top) / 2}] 3.6 1.6
+    notis_via {via1 via2} $x0 [expr {$row_top - 1.0}] 3.6 1.6
 }
 
 # RESISTORS
 
-# R2 Rs R1 repeats outwards from the centre; the centre pair is R1 then Rs,
-# so the two odd counts sit 1/18 of a pitch either side of R2's centroid.
-proc notis_bgr_resistor_order {} {
-    return {D R2 Rs R1 R2 Rs R1 R2 Rs R1 R2 Rs R1 R2 R1
-        Rs R2 R1 Rs R2 R1 Rs R2 R1 Rs R2 R1 Rs R2 D}
-}
-
+# Units 0 to 29: D R2 Rs R1 R2 Rs R1 R2 Rs R1 R2 Rs R1 R2 R1 Rs R2 R1 Rs R2 R1 Rs R2 R1
+# Rs R2 R1 Rs R2 D. R2 Rs R1 repeats outwards from the centre; the centre pair is R1
+# then Rs, so the two odd counts sit 1/18 of a pitch either side of R2's centroid.
 proc notis_bgr_resistor_x {unit} {
     return [expr {[lindex [notis_bgr_origin resistors] 0] + ($unit - 14.5) * 6.21}]
 }
@@ -239,7 +264,7 @@ proc notis_bgr_resistor_array {} {
     set array [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_5p73 \
         w 5.73 l 60.9 nx 30 guard 1 full_metal 0]
     load notis_bgr_resistors
-    notis_bgr_place $array 0 0
+    notis_place $array 0 0
 }
 
 proc notis_bgr_resistor_wiring {} {
@@ -265,34 +290,34 @@ proc notis_bgr_resistor_wiring {} {
         set end [expr {$y + ($y > $y0 ? 0.4 : -0.4)}]
         foreach unit $units {
             set x [notis_bgr_resistor_x $unit]
-            notis_bgr_rect m1 [expr {$x - 0.5}] $pad [expr {$x + 0.5}] $end
-            notis_bgr_via via1 $x $y 0.5 0.5
+            notis_paint m1 [expr {$x - 0.5}] $pad [expr {$x + 0.5}] $end
+            notis_via via1 $x $y 0.5 0.5
         }
         set left [notis_bgr_resistor_x [lindex $units 0]]
         set right [notis_bgr_resistor_x [lindex $units end]]
-        notis_bgr_rect m2 [expr {$left - 0.5}] [expr {$y - 0.4}] [expr {$right + 0.5}] [expr {$y + 0.4}]
+        notis_paint m2 [expr {$left - 0.5}] [expr {$y - 0.4}] [expr {$right + 0.5}] [expr {$y + 0.4}]
     }
 
     # dummies and the foot of Rs to the VSS ring
     foreach {unit side} {0 1 0 -1 29 1 29 -1 27 -1} {
         set x [notis_bgr_resistor_x $unit]
         set ring [expr {$y0 + $side * 33.095}]
-        notis_bgr_rect m1 [expr {$x - 1.2}] [expr {$y0 + $side * 32.4}] [expr {$x + 1.2}] [expr {$ring + $side * 0.2}]
-        notis_bgr_via mcon $x $ring 2.0 0.17
+        notis_paint m1 [expr {$x - 1.2}] [expr {$y0 + $side * 32.4}] [expr {$x + 1.2}] [expr {$ring + $side * 0.2}]
+        notis_via mcon $x $ring 2.0 0.17
     }
 
     # heads of R2 and Rs, and VB, up to the drain tracks
     foreach {unit net} {1 VREF 2 VPTAT} {
         set x [notis_bgr_resistor_x $unit]
         set y [notis_bgr_drain_track $net]
-        notis_bgr_rect m1 [expr {$x - 0.5}] [expr {$y0 + 32.0}] [expr {$x + 0.5}] [expr {$y + 0.4}]
-        notis_bgr_via via1 $x $y 0.5 0.5
+        notis_paint m1 [expr {$x - 0.5}] [expr {$y0 + 32.0}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+        notis_via via1 $x $y 0.5 0.5
     }
     set x [expr {$x0 - 36.0}]
     set y [notis_bgr_drain_track VB]
-    notis_bgr_rect m1 [expr {$x - 0.5}] [expr {$y0 + 39.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
-    notis_bgr_via via1 $x [expr {$y0 + 39.8}] 0.5 0.5
-    notis_bgr_via via1 $x $y 0.5 0.5
+    notis_paint m1 [expr {$x - 0.5}] [expr {$y0 + 39.4}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    notis_via via1 $x [expr {$y0 + 39.8}] 0.5 0.5
+    notis_via via1 $x $y 0.5 0.5
 }
 
 # BIPOLARS
@@ -310,11 +335,11 @@ proc notis_bgr_bipolar_array {} {
     foreach {column row} {0 0 1 0 2 0 0 1 1 1 2 1 0 2 1 2 2 2 3 1} {
         set x [expr {$column * $pitch}]
         set y [expr {$row * $pitch}]
-        notis_bgr_box $x $y $x $y
+        notis_box $x $y $x $y
         sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_draw \
             [sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40_defaults]
-        notis_bgr_rect li [expr {$x + 2.6}] [expr {$y + 0.4}] [expr {$x + 4.1}] [expr {$y + 1.1}]
-        notis_bgr_rect li [expr {$x + 2.6}] [expr {$y + 5.6}] [expr {$x + 4.1}] [expr {$y + 6.3}]
+        notis_paint li [expr {$x + 2.6}] [expr {$y + 0.4}] [expr {$x + 4.1}] [expr {$y + 1.1}]
+        notis_paint li [expr {$x + 2.6}] [expr {$y + 5.6}] [expr {$x + 4.1}] [expr {$y + 6.3}]
     }
 }
 
@@ -330,48 +355,47 @@ proc notis_bgr_bipolar_wiring {} {
     set y2 [expr {$y0 + 2 * $pitch}]
 
     # E2 ring through the eight Q2 emitters
-    notis_bgr_rect m2 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y0 + 0.5}]
-    notis_bgr_rect m2 [expr {$x0 - 0.5}] [expr {$y2 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    notis_bgr_rect m2 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 0.5}] [expr {$y2 + 0.5}]
-    notis_bgr_rect m2 [expr {$x2 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    notis_paint m2 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y0 + 0.5}]
+    notis_paint m2 [expr {$x0 - 0.5}] [expr {$y2 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+    notis_paint m2 [expr {$x0 - 0.5}] [expr {$y0 - 0.5}] [expr {$x0 + 0.5}] [expr {$y2 + 0.5}]
+    notis_paint m2 [expr {$x2 - 0.5}] [expr {$y0 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
     foreach {column row} {0 0 1 0 2 0 0 1 2 1 0 2 1 2 2 2} {
-        notis_bgr_via via1 [expr {$x0 + $column * $pitch}] [expr {$y0 + $row * $pitch}] 1.0 1.0
+        notis_via via1 [expr {$x0 + $column * $pitch}] [expr {$y0 + $row * $pitch}] 1.0 1.0
     }
 
     # E2 from the feet of R1
     set y [expr {$ry - 39.8}]
-    notis_bgr_rect m2 [notis_bgr_resistor_x 26] [expr {$y - 0.4}] [expr {$x0 + 0.5}] [expr {$y + 0.4}]
-    notis_bgr_rect m2 [expr {$x0 - 0.5}] [expr {$y - 0.4}] [expr {$x0 + 0.5}] $y0
-    notis_bgr_label E2 m2 [expr {$x0 - 0.5}] [expr {$y - 0.4}] [expr {$x0 + 0.5}] [expr {$y + 0.4}]
+    notis_paint m2 [notis_bgr_resistor_x 26] [expr {$y - 0.4}] [expr {$x0 + 0.5}] [expr {$y + 0.4}]
+    notis_paint m2 [expr {$x0 - 0.5}] [expr {$y - 0.4}] [expr {$x0 + 0.5}] $y0
+    notis_label E2 m2 [expr {$x0 - 0.5}] [expr {$y - 0.4}] [expr {$x0 + 0.5}] [expr {$y + 0.4}]
 
     # Q1 emitter up to the VA track
     set y [notis_bgr_drain_track VA]
-    notis_bgr_via stack $x1 $y1 1.0 1.0
-    notis_bgr_rect m3 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x1 + 0.6}] [expr {$y + 0.4}]
-    notis_bgr_via via2 $x1 $y 0.5 0.5
+    notis_via {via1 via2} $x1 $y1 1.0 1.0
+    notis_paint m3 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x1 + 0.6}] [expr {$y + 0.4}]
+    notis_via via2 $x1 $y 0.5 0.5
 
     # Q3 emitter to the foot of R2
     set x3 [expr {$x0 + 3 * $pitch}]
     set y [expr {$ry + 35.0}]
     set x [notis_bgr_resistor_x 28]
-    notis_bgr_via via1 $x3 $y1 1.0 1.0
-    notis_bgr_rect m2 [expr {$x3 - 0.5}] [expr {$y1 - 0.5}] [expr {$x3 + 0.5}] [expr {$y + 0.4}]
-    notis_bgr_rect m2 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x3 + 0.5}] [expr {$y + 0.4}]
-    notis_bgr_rect m1 [expr {$x - 0.5}] [expr {$ry + 32.0}] [expr {$x + 0.5}] [expr {$y + 0.4}]
-    notis_bgr_via via1 $x $y 0.5 0.5
-    notis_bgr_label E3 m2 [expr {$x3 - 0.5}] [expr {$y - 0.4}] [expr {$x3 + 0.5}] [expr {$y + 0.4}]
+    notis_via via1 $x3 $y1 1.0 1.0
+    notis_paint m2 [expr {$x3 - 0.5}] [expr {$y1 - 0.5}] [expr {$x3 + 0.5}] [expr {$y + 0.4}]
+    notis_paint m2 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x3 + 0.5}] [expr {$y + 0.4}]
+    notis_paint m1 [expr {$x - 0.5}] [expr {$ry + 32.0}] [expr {$x + 0.5}] [expr {$y + 0.4}]
+    notis_via via1 $x $y 0.5 0.5
+    notis_label E3 m2 [expr {$x3 - 0.5}] [expr {$y - 0.4}] [expr {$x3 + 0.5}] [expr {$y + 0.4}]
 
     # collector rings to the resistor ring
     set y [expr {$by + 9.0}]
-    notis_bgr_rect li [expr {$rx + 93.3}] [expr {$y - 1.0}] [expr {$bx + 0.5}] [expr {$y + 1.0}]
-    notis_bgr_via mcon [expr {$rx + 96.0}] $y 2.0 0.17
-    notis_bgr_label VSS m1 [expr {$rx + 95.5}] [expr {$y - 0.1}] [expr {$rx + 96.5}] [expr {$y + 0.1}]
+    notis_paint li [expr {$rx + 93.3}] [expr {$y - 1.0}] [expr {$bx + 0.5}] [expr {$y + 1.0}]
+    notis_via mcon [expr {$rx + 96.0}] $y 2.0 0.17
+    notis_label VSS m1 [expr {$rx + 95.5}] [expr {$y - 0.1}] [expr {$rx + 96.5}] [expr {$y + 0.1}]
 }
 
 # TOP
 
 proc draw_notis_bgr {} {
-    snap internal
     notis_bgr_mirror_row
     notis_bgr_bias_stack
     notis_bgr_resistor_array
@@ -379,7 +403,7 @@ proc draw_notis_bgr {} {
 
     load notis_bgr
     foreach part {mirrors bias resistors bipolars} {
-        notis_bgr_place notis_bgr_$part {*}[notis_bgr_origin $part]
+        notis_place notis_bgr_$part {*}[notis_bgr_origin $part]
     }
     notis_bgr_mirror_wiring
     notis_bgr_bias_wiring
@@ -388,36 +412,6 @@ proc draw_notis_bgr {} {
 }
 
 # OP-AMP HELPERS
-
-proc notis_opamp_box {x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
-}
-
-proc notis_opamp_paint {layer x1 y1 x2 y2} {
-    notis_opamp_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Cut area with both metals grown around it; metals first, so that the cut stays on top
-proc notis_opamp_via {cut x1 y1 x2 y2} {
-    set below [dict get {mcon li via1 m1 via2 m2 via3 m3} $cut]
-    set above [dict get {mcon m1 via1 m2 via2 m3 via3 m4} $cut]
-    set grow [dict get {mcon 0.08 via1 0.06 via2 0.1 via3 0.1} $cut]
-    foreach layer [list $below $above] {
-        notis_opamp_paint $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    notis_opamp_paint $cut $x1 $y1 $x2 $y2
-}
-
-proc notis_opamp_label {text layer x1 y1 x2 y2} {
-    notis_opamp_box $x1 $y1 $x2 $y2
-    label $text c $layer
-}
 
 # Vertical m3 trunks beside the rows, 1.5 um wide
 proc notis_opamp_trunk {net} {
@@ -429,44 +423,39 @@ proc notis_opamp_trunk {net} {
 
 proc notis_opamp_trunk_run {net y1 y2} {
     set x [notis_opamp_trunk $net]
-    notis_opamp_paint m3 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] $y2
-}
-
-proc notis_opamp_bus {y1 y2 x1 x2} {
-    notis_opamp_paint m2 $x1 $y1 $x2 $y2
+    notis_paint m3 [expr {$x - 0.75}] $y1 [expr {$x + 0.75}] $y2
 }
 
 proc notis_opamp_drop {net y1 y2} {
-    set x [notis_opamp_trunk $net]
     set margin [expr {$y2 - $y1 < 1.2 ? 0.25 : 0.3}]
-    notis_opamp_via via2 [expr {$x - 0.35}] [expr {$y1 + $margin}] [expr {$x + 0.35}] [expr {$y2 - $margin}]
+    notis_via via2 [notis_opamp_trunk $net] [expr {($y1 + $y2) / 2.0}] \
+        0.7 [expr {$y2 - $y1 - 2 * $margin}] 0.1 0.1
+}
+
+# m2 bus from the outer edge of a trunk to 0.5 beyond x, dropped onto the trunk
+proc notis_opamp_feed {net y1 y2 x} {
+    set trunk [notis_opamp_trunk $net]
+    if {$trunk < $x} {
+        notis_paint m2 [expr {$trunk - 0.75}] $y1 [expr {$x + 0.5}] $y2
+    } else {
+        notis_paint m2 [expr {$x - 0.5}] $y1 [expr {$trunk + 0.75}] $y2
+    }
+    notis_opamp_drop $net $y1 $y2
+}
+
+proc notis_opamp_tail_bus {y1 y2} {
+    notis_paint m2 [expr {[notis_opamp_trunk tail_left] - 0.75}] $y1 \
+        [expr {[notis_opamp_trunk tail_right] + 0.75}] $y2
+    notis_opamp_drop tail_left $y1 $y2
+    notis_opamp_drop tail_right $y1 $y2
 }
 
 # via1 from a vertical m1 strip (a source, a drain or a ring side) up to the bus over it
 proc notis_opamp_strip_via {x y1 y2} {
-    notis_opamp_via via1 [expr {$x - 0.13}] [expr {$y1 + 0.3}] [expr {$x + 0.13}] [expr {$y2 - 0.3}]
+    notis_via via1 $x [expr {($y1 + $y2) / 2.0}] 0.26 [expr {$y2 - $y1 - 0.6}] 0.06 0.06
 }
 
 # DEVICES
-
-# A finger array in its own cell, centred on its origin, gates contacted at the top only
-proc notis_opamp_fingers {cell device w l nf} {
-    load $cell
-    set parameters [sky130::${device}_defaults]
-    dict set parameters w $w
-    dict set parameters l $l
-    dict set parameters nf $nf
-    dict set parameters guard 0
-    dict set parameters topc 1
-    dict set parameters botc 0
-    sky130::${device}_draw $parameters
-    load notis_opamp
-}
-
-proc notis_opamp_place {cell x y} {
-    notis_opamp_box $x $y $x $y
-    getcell $cell child 0 0
-}
 
 proc notis_opamp_pitch {l} {
     return [expr {$l + 0.29}]
@@ -496,50 +485,37 @@ proc notis_opamp_lift {device} {
     return 0.155
 }
 
-# Tap ring drawn by the kit, centred at (x, y), with first metal on its left and right sides.
-# First metal on all four sides would put the corners' mcon cuts too close.
-proc notis_opamp_ring {device x y width height} {
-    if {[string match *pfet* $device]} {
-        set kind {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
-    } else {
-        set kind {plus_diff_type psd plus_contact_type psc sub_type psub}
-    }
-    set parameters [dict merge $sky130::ruleset $kind \
-        {viagl 100 viagr 100 full_metal 1}]
-    notis_opamp_box $x $y $x $y
-    sky130::guard_ring $width $height $parameters
-}
-
 # One matched row: the finger array, a separate dummy at each end tied to the ring, and
-# the ring. top is the highest inner feature above the row's centre. Returns the ring's
-# half width. The callers run every m2 bus over the whole row, so that all fingers carry
-# the same metal.
+# the ring. The arrays are centred on their origins, gates contacted at the top only. top is
+# the highest inner feature above the row's centre. Returns the ring's half width. The
+# callers run every m2 bus over the whole row, so that all fingers carry the same metal.
 proc notis_opamp_row {cell device w l nf x0 y0 top} {
     set pitch [notis_opamp_pitch $l]
     set pad [notis_opamp_pad $device $w]
-    notis_opamp_fingers $cell $device $w $l $nf
-    notis_opamp_fingers ${cell}_dummy $device $w $l 1
+    set fingers [list w $w l $l guard 0 topc 1 botc 0]
+    notis_device $cell $device [concat $fingers nf $nf]
+    notis_device ${cell}_dummy $device [concat $fingers nf 1]
     set lift [notis_opamp_lift $device]
-    notis_opamp_place $cell $x0 [expr {$y0 + $lift}]
+    notis_place $cell $x0 [expr {$y0 + $lift}]
 
     set offset [expr {$nf / 2.0 * $pitch + 0.145 + 0.3 + $pitch / 2.0 + 0.145}]
     set half [expr {$offset + $pitch / 2.0 + 0.145 + 0.6}]
     foreach side {-1 1} {
         set x_dummy [expr {$x0 + $side * $offset}]
-        notis_opamp_place ${cell}_dummy $x_dummy [expr {$y0 + $lift}]
+        notis_place ${cell}_dummy $x_dummy [expr {$y0 + $lift}]
 
         # Gate, source and drain of the dummy on one net, tied to the ring
-        notis_opamp_paint m1 [expr {$x_dummy - $pitch / 2.0 - 0.115}] [expr {$y0 + $w / 2.0 - 0.5}] \
+        notis_paint m1 [expr {$x_dummy - $pitch / 2.0 - 0.115}] [expr {$y0 + $w / 2.0 - 0.5}] \
             [expr {$x_dummy + $pitch / 2.0 + 0.115}] [expr {$y0 + $pad + 0.115}]
-        notis_opamp_paint m1 [expr {$x_dummy + $side * ($pitch / 2.0 - 0.115)}] [expr {$y0 - 1.0}] \
+        notis_paint m1 [expr {$x_dummy + $side * ($pitch / 2.0 - 0.115)}] [expr {$y0 - 1.0}] \
             [expr {$x0 + $side * ($half + 0.115)}] [expr {$y0 + 1.0}]
     }
 
     # Height rounded up to 10 nm, so that the ring's centre stays on the 5 nm grid
     set bottom [expr {-$w / 2.0 - 0.75}]
     set height [expr {ceil(($top + 0.715 - $bottom) * 100.0 - 1e-6) / 100.0}]
-    notis_opamp_ring $device $x0 [expr {$y0 + $bottom + $height / 2.0}] \
-        [expr {2.0 * $half}] $height
+    set well [expr {[string match *pfet* $device] ? "nwell" : "psub"}]
+    notis_tap_ring $well $x0 [expr {$y0 + $bottom + $height / 2.0}] [expr {2.0 * $half}] $height
     return $half
 }
 
@@ -547,14 +523,14 @@ proc notis_opamp_row {cell device w l nf x0 y0 top} {
 proc notis_opamp_gate_bar {device w l nf x0 y0 top} {
     set pad [notis_opamp_pad $device $w]
     set reach [expr {($nf / 2.0 - 0.5) * [notis_opamp_pitch $l] + $l / 2.0 - 0.02}]
-    notis_opamp_paint m1 [expr {$x0 - $reach}] [expr {$y0 + $pad - 0.115}] \
+    notis_paint m1 [expr {$x0 - $reach}] [expr {$y0 + $pad - 0.115}] \
         [expr {$x0 + $reach}] [expr {$y0 + $top}]
 }
 
 # Diode connection: a source or drain strip joined to the gate bar above it
 proc notis_opamp_diode {device w x y0} {
     set pad [notis_opamp_pad $device $w]
-    notis_opamp_paint m1 [expr {$x - 0.115}] [expr {$y0 + $w / 2.0 - 0.1}] \
+    notis_paint m1 [expr {$x - 0.115}] [expr {$y0 + $w / 2.0 - 0.1}] \
         [expr {$x + 0.115}] [expr {$y0 + $pad}]
 }
 
@@ -585,36 +561,21 @@ proc notis_opamp_pair_row {cell order y0} {
             set reach 14.0
             set cut 13.1
         }
-        notis_opamp_paint m1 [expr {$x - 0.5}] [expr {$y0 + $pad - 0.115}] \
+        notis_paint m1 [expr {$x - 0.5}] [expr {$y0 + $pad - 0.115}] \
             [expr {$x + 0.5}] [expr {$y0 + $reach}]
-        notis_opamp_via via1 [expr {$x - 0.3}] [expr {$y0 + $cut}] \
-            [expr {$x + 0.3}] [expr {$y0 + $cut + 0.6}]
+        notis_via via1 $x [expr {$y0 + $cut + 0.3}] 0.6 0.6 0.06 0.06
     }
-    notis_opamp_bus [expr {$y0 + 11.0}] [expr {$y0 + 12.2}] \
-        [expr {[notis_opamp_trunk INP] - 0.75}] [expr {[lindex $inp end] + 0.5}]
-    notis_opamp_drop INP [expr {$y0 + 11.0}] [expr {$y0 + 12.2}]
-    notis_opamp_bus [expr {$y0 + 12.8}] [expr {$y0 + 14.0}] \
-        [expr {[notis_opamp_gate $l $nf 0 0] - 0.5}] [expr {[notis_opamp_trunk INN] + 0.75}]
-    notis_opamp_drop INN [expr {$y0 + 12.8}] [expr {$y0 + 14.0}]
+    notis_opamp_feed INP [expr {$y0 + 11.0}] [expr {$y0 + 12.2}] [lindex $inp end]
+    notis_opamp_feed INN [expr {$y0 + 12.8}] [expr {$y0 + 14.0}] [notis_opamp_gate $l $nf 0 0]
 
     # Drain and tail buses; a drain column takes the device of the fingers beside it
     set buses [dict create \
         first [list [expr {$y0 + 4.0}] [expr {$y0 + 7.5}]] \
         tail [list [expr {$y0 - 1.75}] [expr {$y0 + 1.75}]] \
         mirror [list [expr {$y0 - 7.5}] [expr {$y0 - 4.0}]]]
-    set column_low [notis_opamp_column $l $nf 0 0]
-    set column_high [notis_opamp_column $l $nf $nf 0]
-    lassign [dict get $buses first] ya yb
-    notis_opamp_bus $ya $yb [expr {[notis_opamp_trunk first] - 0.75}] [expr {$column_high + 0.5}]
-    notis_opamp_drop first $ya $yb
-    lassign [dict get $buses tail] ya yb
-    notis_opamp_bus $ya $yb [expr {[notis_opamp_trunk tail_left] - 0.75}] \
-        [expr {[notis_opamp_trunk tail_right] + 0.75}]
-    notis_opamp_drop tail_left $ya $yb
-    notis_opamp_drop tail_right $ya $yb
-    lassign [dict get $buses mirror] ya yb
-    notis_opamp_bus $ya $yb [expr {$column_low - 0.5}] [expr {[notis_opamp_trunk mirror] + 0.75}]
-    notis_opamp_drop mirror $ya $yb
+    notis_opamp_feed first {*}[dict get $buses first] [notis_opamp_column $l $nf $nf 0]
+    notis_opamp_tail_bus {*}[dict get $buses tail]
+    notis_opamp_feed mirror {*}[dict get $buses mirror] [notis_opamp_column $l $nf 0 0]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [notis_opamp_column $l $nf $k 0]
         if {$k % 2} {
@@ -628,8 +589,8 @@ proc notis_opamp_pair_row {cell order y0} {
     }
 
     # Well tie
-    notis_opamp_bus [expr {$y0 + 8.3}] [expr {$y0 + 9.5}] \
-        [expr {[notis_opamp_trunk VDD] - 0.75}] [expr {-$half + 0.3}]
+    notis_paint m2 [expr {[notis_opamp_trunk VDD] - 0.75}] [expr {$y0 + 8.3}] \
+        [expr {-$half + 0.3}] [expr {$y0 + 9.5}]
     notis_opamp_strip_via [expr {-$half}] [expr {$y0 + 8.3}] [expr {$y0 + 9.5}]
     notis_opamp_drop VDD [expr {$y0 + 8.3}] [expr {$y0 + 9.5}]
 }
@@ -654,21 +615,11 @@ proc notis_opamp_bias_row {y0} {
         pbias [list [expr {$y0 - 8.5}] [expr {$y0 - 4.5}]]]
     set column_low [notis_opamp_column $l $nf 0 0]
     set column_high [notis_opamp_column $l $nf $nf 0]
-    lassign [dict get $buses VDD] ya yb
-    notis_opamp_bus $ya $yb [expr {[notis_opamp_trunk VDD] - 0.75}] [expr {$column_high + 0.5}]
-    notis_opamp_drop VDD $ya $yb
-    notis_opamp_strip_via [expr {-$half}] $ya $yb
-    lassign [dict get $buses OUT] ya yb
-    notis_opamp_bus $ya $yb [expr {$column_low - 0.5}] [expr {[notis_opamp_trunk OUT] + 0.75}]
-    notis_opamp_drop OUT $ya $yb
-    lassign [dict get $buses tail] ya yb
-    notis_opamp_bus $ya $yb [expr {[notis_opamp_trunk tail_left] - 0.75}] \
-        [expr {[notis_opamp_trunk tail_right] + 0.75}]
-    notis_opamp_drop tail_left $ya $yb
-    notis_opamp_drop tail_right $ya $yb
-    lassign [dict get $buses pbias] ya yb
-    notis_opamp_bus $ya $yb [expr {[notis_opamp_trunk pbias] - 0.75}] [expr {$column_high + 0.5}]
-    notis_opamp_drop pbias $ya $yb
+    notis_opamp_feed VDD {*}[dict get $buses VDD] $column_high
+    notis_opamp_strip_via [expr {-$half}] {*}[dict get $buses VDD]
+    notis_opamp_feed OUT {*}[dict get $buses OUT] $column_low
+    notis_opamp_tail_bus {*}[dict get $buses tail]
+    notis_opamp_feed pbias {*}[dict get $buses pbias] $column_high
 
     for {set k 0} {$k <= $nf} {incr k} {
         set x [notis_opamp_column $l $nf $k 0]
@@ -698,22 +649,16 @@ proc notis_opamp_load_row {y0} {
     set columns [lmap k {0 1 2 3 4} {notis_opamp_column $l $nf $k 0}]
     notis_opamp_diode $device $w [lindex $columns 2] $y0
 
-    notis_opamp_bus [expr {$y0 + 2.5}] [expr {$y0 + 5.5}] \
-        [expr {[notis_opamp_trunk first] - 0.75}] [expr {[lindex $columns 4] + 0.5}]
-    notis_opamp_drop first [expr {$y0 + 2.5}] [expr {$y0 + 5.5}]
+    notis_opamp_feed first [expr {$y0 + 2.5}] [expr {$y0 + 5.5}] [lindex $columns 4]
     notis_opamp_strip_via [lindex $columns 0] [expr {$y0 + 2.5}] [expr {$y0 + 5.5}]
     notis_opamp_strip_via [lindex $columns 4] [expr {$y0 + 2.5}] [expr {$y0 + 5.5}]
 
-    notis_opamp_bus [expr {$y0 - 1.5}] [expr {$y0 + 1.5}] \
-        [expr {[lindex $columns 0] - 0.5}] [expr {[notis_opamp_trunk VSS] + 0.75}]
-    notis_opamp_drop VSS [expr {$y0 - 1.5}] [expr {$y0 + 1.5}]
+    notis_opamp_feed VSS [expr {$y0 - 1.5}] [expr {$y0 + 1.5}] [lindex $columns 0]
     notis_opamp_strip_via [lindex $columns 1] [expr {$y0 - 1.5}] [expr {$y0 + 1.5}]
     notis_opamp_strip_via [lindex $columns 3] [expr {$y0 - 1.5}] [expr {$y0 + 1.5}]
     notis_opamp_strip_via $half [expr {$y0 - 1.5}] [expr {$y0 + 1.5}]
 
-    notis_opamp_bus [expr {$y0 - 5.5}] [expr {$y0 - 2.5}] \
-        [expr {[lindex $columns 0] - 0.5}] [expr {[notis_opamp_trunk mirror] + 0.75}]
-    notis_opamp_drop mirror [expr {$y0 - 5.5}] [expr {$y0 - 2.5}]
+    notis_opamp_feed mirror [expr {$y0 - 5.5}] [expr {$y0 - 2.5}] [lindex $columns 0]
     notis_opamp_strip_via [lindex $columns 2] [expr {$y0 - 5.5}] [expr {$y0 - 2.5}]
 }
 
@@ -732,18 +677,12 @@ proc notis_opamp_second_row {y0} {
     set half [notis_opamp_row notis_opamp_stage $device $w $l $nf $x_stage $y0 11.0]
     notis_opamp_gate_bar $device $w $l $nf $x_stage $y0 11.0
     set columns [lmap k {0 1 2 3 4} {notis_opamp_column $l $nf $k $x_stage}]
-    notis_opamp_via via1 [expr {$x_stage - 6.0}] [expr {$y0 + 10.4}] [expr {$x_stage + 6.0}] [expr {$y0 + 10.76}]
+    notis_via via1 $x_stage [expr {$y0 + 10.58}] 12.0 0.36 0.06 0.06
 
     set x_res -26.0
-    notis_opamp_bus [expr {$y0 + 10.2}] [expr {$y0 + 11.0}] \
-        [expr {[notis_opamp_trunk first] - 0.75}] [expr {$x_res + 0.5}]
-    notis_opamp_drop first [expr {$y0 + 10.2}] [expr {$y0 + 11.0}]
-    notis_opamp_bus [expr {$y0 + 4.5}] [expr {$y0 + 8.5}] \
-        [expr {[lindex $columns 0] - 0.5}] [expr {[notis_opamp_trunk OUT] + 0.75}]
-    notis_opamp_drop OUT [expr {$y0 + 4.5}] [expr {$y0 + 8.5}]
-    notis_opamp_bus [expr {$y0 - 8.5}] [expr {$y0 - 4.5}] \
-        [expr {[lindex $columns 0] - 0.5}] [expr {[notis_opamp_trunk VSS] + 0.75}]
-    notis_opamp_drop VSS [expr {$y0 - 8.5}] [expr {$y0 - 4.5}]
+    notis_opamp_feed first [expr {$y0 + 10.2}] [expr {$y0 + 11.0}] $x_res
+    notis_opamp_feed OUT [expr {$y0 + 4.5}] [expr {$y0 + 8.5}] [lindex $columns 0]
+    notis_opamp_feed VSS [expr {$y0 - 8.5}] [expr {$y0 - 4.5}] [lindex $columns 0]
     foreach k {0 2 4} {
         notis_opamp_strip_via [lindex $columns $k] [expr {$y0 + 4.5}] [expr {$y0 + 8.5}]
     }
@@ -753,23 +692,17 @@ proc notis_opamp_second_row {y0} {
     notis_opamp_strip_via [expr {$x_stage + $half}] [expr {$y0 - 8.5}] [expr {$y0 - 4.5}]
 
     # XRZ, first at the top end, zero at the bottom end
-    load notis_opamp_rz
-    set parameters [sky130::sky130_fd_pr__res_xhigh_po_1p41_defaults]
-    dict set parameters l 4
-    dict set parameters viagb 100
-    sky130::sky130_fd_pr__res_xhigh_po_1p41_draw $parameters
-    load notis_opamp
-    notis_opamp_place notis_opamp_rz $x_res $y0
-    notis_opamp_via via1 [expr {$x_res - 0.35}] [expr {$y0 + 2.4}] [expr {$x_res + 0.35}] [expr {$y0 + 3.6}]
-    notis_opamp_via via2 [expr {$x_res - 0.3}] [expr {$y0 + 2.5}] [expr {$x_res + 0.3}] [expr {$y0 + 3.5}]
-    notis_opamp_paint m3 [expr {$x_res - 0.5}] [expr {$y0 + 2.4}] [expr {$x_res + 0.5}] [expr {$y0 + 11.0}]
-    notis_opamp_via via2 [expr {$x_res - 0.3}] [expr {$y0 + 10.4}] [expr {$x_res + 0.3}] [expr {$y0 + 10.8}]
-    notis_opamp_via via1 [expr {$x_res - 0.35}] [expr {$y0 - 3.6}] [expr {$x_res + 0.35}] [expr {$y0 - 2.4}]
-    notis_opamp_via via2 [expr {$x_res - 0.3}] [expr {$y0 - 3.5}] [expr {$x_res + 0.3}] [expr {$y0 - 2.5}]
-    notis_opamp_via via3 [expr {$x_res - 0.3}] [expr {$y0 - 3.5}] [expr {$x_res + 0.3}] [expr {$y0 - 2.5}]
+    notis_device notis_opamp_rz sky130_fd_pr__res_xhigh_po_1p41 {l 4 viagb 100}
+    notis_place notis_opamp_rz $x_res $y0
+    notis_via via1 $x_res [expr {$y0 + 3.0}] 0.7 1.2 0.06 0.06
+    notis_via via2 $x_res [expr {$y0 + 3.0}] 0.6 1.0 0.1 0.1
+    notis_paint m3 [expr {$x_res - 0.5}] [expr {$y0 + 2.4}] [expr {$x_res + 0.5}] [expr {$y0 + 11.0}]
+    notis_via via2 $x_res [expr {$y0 + 10.6}] 0.6 0.4 0.1 0.1
+    notis_via via1 $x_res [expr {$y0 - 3.0}] 0.7 1.2 0.06 0.06
+    notis_via {via2 via3} $x_res [expr {$y0 - 3.0}] 0.6 1.0 0.1 0.1
 
     # Guard ring onto the VSS bus
-    notis_opamp_via via1 [expr {$x_res - 1.0}] [expr {$y0 - 4.775}] [expr {$x_res + 1.0}] [expr {$y0 - 4.515}]
+    notis_via via1 $x_res [expr {$y0 - 4.645}] 2.0 0.26 0.06 0.06
 
     # M8 and M9
     set x_ibias 20.0
@@ -780,21 +713,21 @@ proc notis_opamp_second_row {y0} {
     set pad [notis_opamp_pad $device $w]
 
     # Gate bar reaching over both IB drains
-    notis_opamp_paint m1 [expr {[lindex $columns 0] - 0.115}] [expr {$y0 + $pad - 0.115}] \
+    notis_paint m1 [expr {[lindex $columns 0] - 0.115}] [expr {$y0 + $pad - 0.115}] \
         [expr {[lindex $columns 4] + 0.115}] [expr {$y0 + 3.2}]
     notis_opamp_diode $device $w [lindex $columns 0] $y0
     notis_opamp_diode $device $w [lindex $columns 4] $y0
 
-    notis_opamp_bus [expr {$y0 + 1.2}] [expr {$y0 + 2.2}] \
-        [expr {[lindex $columns 0] - 0.5}] [expr {[notis_opamp_trunk VSS] + 0.75}]
+    notis_paint m2 [expr {[lindex $columns 0] - 0.5}] [expr {$y0 + 1.2}] \
+        [expr {[notis_opamp_trunk VSS] + 0.75}] [expr {$y0 + 2.2}]
     notis_opamp_strip_via [lindex $columns 0] [expr {$y0 + 1.15}] [expr {$y0 + 2.25}]
     notis_opamp_strip_via [lindex $columns 4] [expr {$y0 + 1.15}] [expr {$y0 + 2.25}]
-    notis_opamp_bus [expr {$y0 - 0.5}] [expr {$y0 + 0.5}] \
-        [expr {[notis_opamp_trunk pbias] - 0.75}] [expr {[lindex $columns 4] + 0.5}]
+    notis_paint m2 [expr {[notis_opamp_trunk pbias] - 0.75}] [expr {$y0 - 0.5}] \
+        [expr {[lindex $columns 4] + 0.5}] [expr {$y0 + 0.5}]
     notis_opamp_drop pbias [expr {$y0 - 0.6}] [expr {$y0 + 0.6}]
     notis_opamp_strip_via [lindex $columns 2] [expr {$y0 - 0.55}] [expr {$y0 + 0.55}]
-    notis_opamp_bus [expr {$y0 - 2.2}] [expr {$y0 - 1.2}] \
-        [expr {[lindex $columns 0] - 0.5}] [expr {[notis_opamp_trunk VSS] + 0.75}]
+    notis_paint m2 [expr {[lindex $columns 0] - 0.5}] [expr {$y0 - 2.2}] \
+        [expr {[notis_opamp_trunk VSS] + 0.75}] [expr {$y0 - 1.2}]
     notis_opamp_drop VSS [expr {$y0 - 2.3}] [expr {$y0 - 1.1}]
     notis_opamp_strip_via [lindex $columns 1] [expr {$y0 - 2.25}] [expr {$y0 - 1.15}]
     notis_opamp_strip_via [lindex $columns 3] [expr {$y0 - 2.25}] [expr {$y0 - 1.15}]
@@ -807,27 +740,22 @@ proc notis_opamp_second_row {y0} {
 # is on the top plates and OUT on the bottom plates, which share one m3 sheet. The top
 # plates join on an m4 bar between the rows.
 proc notis_opamp_cc_array {x0 y0 x_zero y_zero} {
-    load notis_opamp_cc_unit
-    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set parameters w 30
-    dict set parameters l 30
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw $parameters
-    load notis_opamp
+    notis_device notis_opamp_cc_unit sky130_fd_pr__cap_mim_m3_1 {w 30 l 30}
 
     set pitch_x 33.0
     set pitch_y 33.4
-    notis_opamp_paint m3 [expr {$x0 - 15.93}] [expr {$y0 - 15.2}] \
+    notis_paint m3 [expr {$x0 - 15.93}] [expr {$y0 - 15.2}] \
         [expr {$x0 + 2 * $pitch_x + 15.93}] [expr {$y0 + $pitch_y + 15.2}]
     for {set i 0} {$i < 3} {incr i} {
         set x [expr {$x0 + $i * $pitch_x}]
-        notis_opamp_place notis_opamp_cc_unit $x $y0
-        notis_opamp_place notis_opamp_cc_unit $x [expr {$y0 + $pitch_y}]
-        notis_opamp_paint m4 [expr {$x - 10.0}] [expr {$y0 + 14.7}] \
+        notis_place notis_opamp_cc_unit $x $y0
+        notis_place notis_opamp_cc_unit $x [expr {$y0 + $pitch_y}]
+        notis_paint m4 [expr {$x - 10.0}] [expr {$y0 + 14.7}] \
             [expr {$x + 10.0}] [expr {$y0 + $pitch_y - 14.7}]
     }
-    notis_opamp_paint m4 [expr {$x_zero - 0.75}] [expr {$y0 + 15.7}] \
+    notis_paint m4 [expr {$x_zero - 0.75}] [expr {$y0 + 15.7}] \
         [expr {$x0 + 2 * $pitch_x + 10.0}] [expr {$y0 + 17.7}]
-    notis_opamp_paint m4 [expr {$x_zero - 0.75}] [expr {$y0 + 15.7}] \
+    notis_paint m4 [expr {$x_zero - 0.75}] [expr {$y0 + 15.7}] \
         [expr {$x_zero + 0.75}] $y_zero
     return [expr {$y0 + $pitch_y + 15.2}]
 }
@@ -836,8 +764,6 @@ proc notis_opamp_cc_array {x0 y0 x_zero y_zero} {
 
 # Coordinates are in um, with the input pair's centre at the origin
 proc draw_notis_opamp {} {
-    snap internal
-    drc off
     load notis_opamp
 
     set y_bias 45.5
@@ -871,114 +797,85 @@ proc draw_notis_opamp {} {
                          mirror [expr {$y_lower - 9.0}] tail_left [expr {$y_bias - 12.0}] \
                          pbias [expr {$y_lower - 9.0}]] {
         set x [notis_opamp_trunk $net]
-        notis_opamp_label [lindex [split $net _] 0] m3 [expr {$x - 0.5}] [expr {$y - 0.5}] \
+        notis_label [lindex [split $net _] 0] m3 [expr {$x - 0.5}] [expr {$y - 0.5}] \
             [expr {$x + 0.5}] [expr {$y + 0.5}]
     }
     set x [notis_opamp_trunk VSS]
-    notis_opamp_label IB m2 [expr {$x + 0.25}] [expr {$y_second + 1.3}] \
+    notis_label IB m2 [expr {$x + 0.25}] [expr {$y_second + 1.3}] \
         [expr {$x + 0.75}] [expr {$y_second + 2.1}]
-    notis_opamp_label zero m4 -26.5 [expr {$y_second - 20.0}] -25.5 [expr {$y_second - 19.0}]
+    notis_label zero m4 -26.5 [expr {$y_second - 20.0}] -25.5 [expr {$y_second - 19.0}]
 }
 
 # LADDER HELPERS
 
-# Coordinates below start at the outer edge of the tap ring, whose implant reaches 0.125 further
-proc notis_ladder_box {x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend corners [format %.3fum [expr {$value + 0.125}]]
-    }
-    box values {*}$corners
-}
-
-proc notis_ladder_paint {layers x1 y1 x2 y2} {
-    notis_ladder_box $x1 $y1 $x2 $y2
-    foreach layer $layers { paint $layer }
-}
+# Coordinates start at the outer edge of the tap ring, whose implant reaches 0.125 further;
+# draw_notis_ladder offsets them by that much.
 
 # Via1 with the wider metal enclosure along y, so that it sits in a vertical metal2 wire
 proc notis_ladder_via1 {x y} {
-    notis_ladder_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    notis_ladder_paint {metal1 metal2} [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    notis_via via1 $x $y 0.26 0.26 {0 0.03} {0 0.03}
 }
 
 proc notis_ladder_via2 {x y} {
-    notis_ladder_paint via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    notis_ladder_paint metal2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}]
-    notis_ladder_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    notis_via via2 $x $y 0.32 0.32 {0 0.04} 0.04
 }
 
 proc notis_ladder_wire2 {x y1 y2} {
-    notis_ladder_paint metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] \
+    notis_paint metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.16}] \
         [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.16}]
-}
-
-proc notis_ladder_label {name layer x1 y1 x2 y2} {
-    notis_ladder_box $x1 $y1 $x2 $y2
-    label $name c $layer
 }
 
 # Substrate or well tap: diff, contact row, local interconnect and metal1 along the long side
 proc notis_ladder_tap {diff contact x1 y1 x2 y2} {
-    notis_ladder_paint $diff $x1 $y1 $x2 $y2
+    notis_paint $diff $x1 $y1 $x2 $y2
     if {$x2 - $x1 >= $y2 - $y1} {
         set middle [expr {($y1 + $y2) / 2.0}]
-        notis_ladder_paint "$contact viali" [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
-        notis_ladder_paint locali [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
-        notis_ladder_paint metal1 [expr {$x1 + 0.1}] [expr {$middle - 0.15}] [expr {$x2 - 0.1}] [expr {$middle + 0.15}]
+        notis_paint "$contact viali" [expr {$x1 + 0.2}] [expr {$middle - 0.085}] [expr {$x2 - 0.2}] [expr {$middle + 0.085}]
+        notis_paint locali [expr {$x1 + 0.12}] [expr {$middle - 0.085}] [expr {$x2 - 0.12}] [expr {$middle + 0.085}]
+        notis_paint metal1 [expr {$x1 + 0.1}] [expr {$middle - 0.15}] [expr {$x2 - 0.1}] [expr {$middle + 0.15}]
     } else {
         set middle [expr {($x1 + $x2) / 2.0}]
-        notis_ladder_paint "$contact viali" [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
-        notis_ladder_paint locali [expr {$middle - 0.085}] [expr {$y1 + 0.12}] [expr {$middle + 0.085}] [expr {$y2 - 0.12}]
-        notis_ladder_paint metal1 [expr {$middle - 0.15}] [expr {$y1 + 0.1}] [expr {$middle + 0.15}] [expr {$y2 - 0.1}]
+        notis_paint "$contact viali" [expr {$middle - 0.085}] [expr {$y1 + 0.2}] [expr {$middle + 0.085}] [expr {$y2 - 0.2}]
+        notis_paint locali [expr {$middle - 0.085}] [expr {$y1 + 0.12}] [expr {$middle + 0.085}] [expr {$y2 - 0.12}]
+        notis_paint metal1 [expr {$middle - 0.15}] [expr {$y1 + 0.1}] [expr {$middle + 0.15}] [expr {$y2 - 0.1}]
     }
 }
 
 # DEVICE CELLS
 
-# One kit generator cell; returns the y of its gate centre (zero for resistors)
-proc notis_ladder_device {name generator parameters gate} {
-    cellname create $name
-    pushstack $name
-    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $parameters]
-    set offset 0.0
-    if {$gate ne ""} {
-        box values -100000 -100000 100000 100000
-        select area $gate
-        set bounds [select bbox]
-        select clear
-        set offset [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0 * [cif scale out]}]
-    }
-    popstack
-    return $offset
-}
-
+# Each kind of device as {cell y}, y of its gate centre in the cell (zero for resistors).
+# Gates reach one poly contact only, on the side of the line that carries their control.
 proc notis_ladder_devices {} {
-    set resistor sky130_fd_pr__res_xhigh_po_1p41
-    set nfet sky130_fd_pr__nfet_01v8
-    set pfet sky130_fd_pr__pfet_01v8
     set cells [dict create]
-    dict set cells long [notis_ladder_device notis_ladder_unit_long $resistor {w 1.41 l 48.23 guard 0} ""]
-    dict set cells short [notis_ladder_device notis_ladder_unit_short $resistor {w 1.41 l 6.0 guard 0} ""]
-
-    # Gates reach one poly contact only, on the side of the line that carries their control
-    dict set cells ntop [notis_ladder_device notis_ladder_gate_ntop $nfet {w 0.42 l 1 guard 0 topc 1 botc 0} nmos]
-    dict set cells nbot [notis_ladder_device notis_ladder_gate_nbot $nfet {w 0.42 l 1 guard 0 topc 0 botc 1} nmos]
-    dict set cells ptop [notis_ladder_device notis_ladder_gate_ptop $pfet {w 0.42 l 1 guard 0 topc 1 botc 0} pmos]
-    dict set cells pbot [notis_ladder_device notis_ladder_gate_pbot $pfet {w 0.42 l 1 guard 0 topc 0 botc 1} pmos]
-    dict set cells ninv [notis_ladder_device notis_ladder_inv_n $nfet {w 0.42 l 0.15 guard 0 topc 1 botc 0} nmos]
-    dict set cells pinv [notis_ladder_device notis_ladder_inv_p $pfet {w 0.42 l 0.15 guard 0 topc 0 botc 1} pmos]
+    foreach {kind cell device parameters gate} {
+        long notis_ladder_unit_long sky130_fd_pr__res_xhigh_po_1p41 {w 1.41 l 48.23 guard 0} ""
+        short notis_ladder_unit_short sky130_fd_pr__res_xhigh_po_1p41 {w 1.41 l 6.0 guard 0} ""
+        ntop notis_ladder_gate_ntop sky130_fd_pr__nfet_01v8 {w 0.42 l 1 guard 0 topc 1 botc 0} nmos
+        nbot notis_ladder_gate_nbot sky130_fd_pr__nfet_01v8 {w 0.42 l 1 guard 0 topc 0 botc 1} nmos
+        ptop notis_ladder_gate_ptop sky130_fd_pr__pfet_01v8 {w 0.42 l 1 guard 0 topc 1 botc 0} pmos
+        pbot notis_ladder_gate_pbot sky130_fd_pr__pfet_01v8 {w 0.42 l 1 guard 0 topc 0 botc 1} pmos
+        ninv notis_ladder_inv_n sky130_fd_pr__nfet_01v8 {w 0.42 l 0.15 guard 0 topc 1 botc 0} nmos
+        pinv notis_ladder_inv_p sky130_fd_pr__pfet_01v8 {w 0.42 l 0.15 guard 0 topc 0 botc 1} pmos
+    } {
+        notis_device $cell $device $parameters
+        set y 0.0
+        if {$gate ne ""} {
+            pushstack $cell
+            box values -100000 -100000 100000 100000
+            select area $gate
+            set bounds [select bbox]
+            select clear
+            popstack
+            set y [expr {([lindex $bounds 1] + [lindex $bounds 3]) / 2.0 * [cif scale out]}]
+        }
+        dict set cells $kind [list $cell $y]
+    }
     return $cells
 }
 
 proc notis_ladder_place {cells kind x y} {
-    set names {long notis_ladder_unit_long short notis_ladder_unit_short
-        ntop notis_ladder_gate_ntop nbot notis_ladder_gate_nbot
-        ptop notis_ladder_gate_ptop pbot notis_ladder_gate_pbot
-        ninv notis_ladder_inv_n pinv notis_ladder_inv_p}
-    set origin [expr {$y - [dict get $cells $kind]}]
-    box values 0 0 0 0
-    getcell [dict get $names $kind] child 0 0 parent [format %.3fum [expr {$x + 0.125}]] [format %.3fum [expr {$origin + 0.125}]]
+    lassign [dict get $cells $kind] cell gate
+    notis_place $cell $x [expr {$y - $gate}]
 }
 
 # GEOMETRY
@@ -1071,7 +968,7 @@ proc notis_ladder_resistors {cells} {
         foreach group $groups {
             lassign $group first last side kind
             lassign [notis_ladder_head_y $kind $side] near far
-            notis_ladder_paint metal1 [expr {[notis_ladder_column_x $first] - 0.655}] $near \
+            notis_paint metal1 [expr {[notis_ladder_column_x $first] - 0.655}] $near \
                 [expr {[notis_ladder_column_x $last] + 0.655}] $far
         }
 
@@ -1081,10 +978,10 @@ proc notis_ladder_resistors {cells} {
                 lassign $group first last side kind
                 set via [lindex [notis_ladder_head_y $kind $side] 2]
                 if {$first == 0} {
-                    notis_ladder_paint metal1 0.1 [expr {$via - 0.3}] [notis_ladder_column_x 0] [expr {$via + 0.3}]
+                    notis_paint metal1 0.1 [expr {$via - 0.3}] [notis_ladder_column_x 0] [expr {$via + 0.3}]
                 } else {
                     set right [expr {[lindex [notis_ladder_size] 0] - 0.1}]
-                    notis_ladder_paint metal1 [notis_ladder_column_x $last] [expr {$via - 0.3}] $right [expr {$via + 0.3}]
+                    notis_paint metal1 [notis_ladder_column_x $last] [expr {$via - 0.3}] $right [expr {$via + 0.3}]
                 }
             }
         } elseif {[llength $groups] == 2} {
@@ -1094,8 +991,8 @@ proc notis_ladder_resistors {cells} {
             set x [notis_ladder_gap_x $left_last]
             set left_via [lindex [notis_ladder_head_y $left_kind $left_side] 2]
             set right_via [lindex [notis_ladder_head_y $right_kind $right_side] 2]
-            notis_ladder_paint metal1 [notis_ladder_column_x $left_last] [expr {$left_via - 0.3}] [expr {$x + 0.2}] [expr {$left_via + 0.3}]
-            notis_ladder_paint metal1 [expr {$x - 0.2}] [expr {$right_via - 0.3}] [notis_ladder_column_x $right_first] [expr {$right_via + 0.3}]
+            notis_paint metal1 [notis_ladder_column_x $left_last] [expr {$left_via - 0.3}] [expr {$x + 0.2}] [expr {$left_via + 0.3}]
+            notis_paint metal1 [expr {$x - 0.2}] [expr {$right_via - 0.3}] [notis_ladder_column_x $right_first] [expr {$right_via + 0.3}]
             notis_ladder_via1 $x $left_via
             notis_ladder_via1 $x $right_via
             notis_ladder_wire2 $x $left_via $right_via
@@ -1126,13 +1023,13 @@ proc notis_ladder_level_rows {level} {
 # Substrate taps 1.05 beyond the nfet row, well taps 1.1 beyond the pfet row
 proc notis_ladder_ground_strip {n s} {
     notis_ladder_tap psd psc 28.5 [expr {$n - $s * 1.255}] 120.5 [expr {$n - $s * 0.845}]
-    notis_ladder_paint metal1 27.06 [expr {$n - $s * 1.2}] 28.6 [expr {$n - $s * 0.9}]
+    notis_paint metal1 27.06 [expr {$n - $s * 1.2}] 28.6 [expr {$n - $s * 0.9}]
 }
 
 proc notis_ladder_supply_strip {p s} {
     notis_ladder_tap nsd nsc 28.5 [expr {$p + $s * 0.895}] 120.5 [expr {$p + $s * 1.305}]
-    notis_ladder_paint metal1 27.95 [expr {$p + $s * 0.95}] 28.6 [expr {$p + $s * 1.25}]
-    notis_ladder_paint nwell 28.3 [expr {$p - $s * 0.71}] 120.7 [expr {$p + $s * 1.485}]
+    notis_paint metal1 27.95 [expr {$p + $s * 0.95}] 28.6 [expr {$p + $s * 1.25}]
+    notis_paint nwell 28.3 [expr {$p - $s * 0.71}] 120.7 [expr {$p + $s * 1.485}]
 }
 
 # Strips, wells and control lines of one row pair; returns the riser vias
@@ -1143,9 +1040,9 @@ proc notis_ladder_row_pair {n p left line_b line_ac} {
 
     set end_b [expr {[notis_ladder_riser_x $line_b] + 0.2}]
     set end_ac [expr {[notis_ladder_riser_x $line_ac] + 0.2}]
-    notis_ladder_paint metal1 $left [expr {$n - $s * 0.37}] $end_ac [expr {$n - $s * 0.6}]
-    notis_ladder_paint metal1 $left [expr {$n + $s * 0.37}] $end_b [expr {$n + $s * 0.885}]
-    notis_ladder_paint metal1 $left [expr {$p + $s * 0.415}] $end_ac [expr {$p + $s * 0.645}]
+    notis_paint metal1 $left [expr {$n - $s * 0.37}] $end_ac [expr {$n - $s * 0.6}]
+    notis_paint metal1 $left [expr {$n + $s * 0.37}] $end_b [expr {$n + $s * 0.885}]
+    notis_paint metal1 $left [expr {$p + $s * 0.415}] $end_ac [expr {$p + $s * 0.645}]
 
     set risers {}
     foreach {net y} [list $line_ac [expr {$n - $s * 0.485}] $line_b [expr {$n + $s * 0.625}] \
@@ -1201,7 +1098,7 @@ proc notis_ladder_tree {cells direction edge inputs} {
 
             set middle [expr {($left_x + $right_x) / 2.0}]
             foreach y [list $n $p] {
-                notis_ladder_paint metal1 [expr {$left_x + 1.29}] [expr {$y - 0.07}] [expr {$right_x - 1.29}] [expr {$y + 0.07}]
+                notis_paint metal1 [expr {$left_x + 1.29}] [expr {$y - 0.07}] [expr {$right_x - 1.29}] [expr {$y + 0.07}]
                 notis_ladder_via1 $middle $y
             }
             notis_ladder_wire2 $middle $n $p
@@ -1229,17 +1126,17 @@ proc notis_ladder_inverters {cells edge} {
         notis_ladder_place $cells pinv $x $p
 
         # Gates
-        notis_ladder_paint metal1 [expr {$x - 0.145}] [expr {$n + 0.37}] [expr {$x + 0.145}] [expr {$p - 0.415}]
+        notis_paint metal1 [expr {$x - 0.145}] [expr {$n + 0.37}] [expr {$x + 0.145}] [expr {$p - 0.415}]
         notis_ladder_via1 $x [expr {$n + 0.775}]
         lappend risers [list TRIM$bit [expr {$n + 0.775}]]
 
         # Sources to the rails
-        notis_ladder_paint metal1 [expr {$x - 0.335}] [expr {$n - 1.2}] [expr {$x - 0.105}] [expr {$n + 0.21}]
-        notis_ladder_paint metal1 [expr {$x - 0.335}] [expr {$p - 0.21}] [expr {$x - 0.105}] [expr {$p + 1.25}]
+        notis_paint metal1 [expr {$x - 0.335}] [expr {$n - 1.2}] [expr {$x - 0.105}] [expr {$n + 0.21}]
+        notis_paint metal1 [expr {$x - 0.335}] [expr {$p - 0.21}] [expr {$x - 0.105}] [expr {$p + 1.25}]
 
         # Drains to the inverted riser
         foreach y [list $n $p] {
-            notis_ladder_paint metal1 [expr {$x + 0.105}] [expr {$y - 0.07}] $output [expr {$y + 0.07}]
+            notis_paint metal1 [expr {$x + 0.105}] [expr {$y - 0.07}] $output [expr {$y + 0.07}]
             notis_ladder_via1 $output $y
             lappend risers [list trim${bit}_b $y]
         }
@@ -1250,7 +1147,7 @@ proc notis_ladder_inverters {cells edge} {
 # TOP
 
 proc draw_notis_ladder {} {
-    drc off
+    set ::notis_offset 0.125
     set cells [notis_ladder_devices]
     load notis_ladder
     lassign [notis_ladder_size] width top
@@ -1321,7 +1218,7 @@ proc draw_notis_ladder {} {
         lassign [dict get $points $net] x y
         notis_ladder_via1 $x $y
         notis_ladder_via2 $x $y
-        notis_ladder_paint metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $top
+        notis_paint metal3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $top
     }
 
     # PORTS AND NET LABELS
@@ -1332,24 +1229,28 @@ proc draw_notis_ladder {} {
     foreach net {TWH TWL} { lappend ports $net metal3 [lindex [dict get $points $net] 0] }
     foreach {net layer x} $ports {
         if {$net eq "TSL"} {
-            notis_ladder_label $net $layer [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.26
+            notis_label $net $layer [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.26
         } elseif {$net eq "VSS"} {
-            notis_ladder_label $net $layer [expr {$x - 0.13}] [expr {$top - 0.33}] [expr {$x + 0.13}] [expr {$top - 0.08}]
+            notis_label $net $layer [expr {$x - 0.13}] [expr {$top - 0.33}] [expr {$x + 0.13}] [expr {$top - 0.08}]
         } else {
-            notis_ladder_label $net $layer [expr {$x - 0.13}] $edge [expr {$x + 0.13}] $top
+            notis_label $net $layer [expr {$x - 0.13}] $edge [expr {$x + 0.13}] $top
         }
         port make
     }
     for {set node 0} {$node <= 20} {incr node} {
         lassign [dict get $points fine$node] x y
-        notis_ladder_label fine$node metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        notis_label fine$node metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     lassign [dict get $points base_fine] x y
-    notis_ladder_label base_fine metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    notis_label base_fine metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+
+    set ::notis_offset 0.0
 }
 
 # DRAW AND WRITE
 
+snap internal
+drc off
 file mkdir build/layout
 foreach cell {notis_bgr notis_opamp notis_ladder} {
     draw_$cell
