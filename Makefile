@@ -3,7 +3,7 @@ CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
 BENCHES := trip supply supply_step startup loop idd top bgr_block opamp_block comp_block
 
-.PHONY: all check test signoff layout gmid cases $(BENCHES)
+.PHONY: all check test signoff layout gmid cases mismatch-seed7 trim-codes $(BENCHES)
 
 all: check
 
@@ -25,6 +25,17 @@ signoff: layout
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# RECORDED RUNS OUTSIDE CI
+# Another draw of the 30 mismatch samples, and the shutdown trip at the trim codes
+# -8, 0 and +7 at the typical corner.
+mismatch-seed7: layout
+	signoff sim $(CONFIG) trip --samples 30 --seed 7 --out build/seed7
+
+trim-codes: layout
+	signoff sim $(CONFIG) trip --corner tt --samples 0 --at code3=1 --out build/trim/minus8
+	signoff sim $(CONFIG) trip --corner tt --samples 0 --out build/trim/zero
+	signoff sim $(CONFIG) trip --corner tt --samples 0 --at code0=1 --at code1=1 --at code2=1 --out build/trim/plus7
 
 # GENERATED FILES
 gmid:

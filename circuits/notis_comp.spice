@@ -9,13 +9,14 @@ XMIN left in_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=1
 XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * INPUT FILTERS
-* A supply step moves VPTAT against the taps by up to 50 mV for about 1.5 us while the
-* core's loop recovers. Both inputs pass the same 5.5 us low-pass, so the difference
-* is filtered and no DC error is added (the gates draw no current).
-XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.69 l=345 ; 1 MOhm
-XCFIN in_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; 5.5 pF
-XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.69 l=345
-XCFREF ref_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3
+* A 20 mV supply step moves VPTAT against the taps by up to 50 mV for about 2 us while
+* the core's loop recovers. Both inputs pass the same 18 us low-pass, so the difference
+* is filtered and no DC error is added (the gates draw no current). At 5.5 us the
+* inputs still came within 0.4 mV of a change.
+XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350 ; 2 MOhm
+XCFIN in_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 ; 9 pF
+XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350
+XCFREF ref_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
 
 * MIRROR LOAD
 XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair
