@@ -2,8 +2,10 @@ CORNER ?= tt
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
 BENCHES := trip supply supply_step startup loop idd top bgr_block opamp_block comp_block
+CROSSINGS := ss_125c_1v62 ff_m40c_1v98 ff_125c_1v62 ss_m40c_1v62_rc_low ff_125c_1v98_rc_high
+CROSSING_BENCHES := bgr_block opamp_block comp_block ladder_taps startup
 
-.PHONY: all check test signoff layout gmid cases mismatch-seed7 trim-codes $(BENCHES)
+.PHONY: all check test signoff layout crossings gmid cases mismatch-seed7 trim-codes $(BENCHES)
 
 all: check
 
@@ -15,6 +17,22 @@ $(BENCHES): layout
 layout:
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/notis_core.tcl > build/layout.log 2>&1 || (tail -n 20 build/layout.log; exit 1)
+
+# BLOCK BENCHES AT THE CROSSINGS
+# From a generated configuration under build/, because CI runs every configuration under signoff/.
+# A failed run is logged and the others still run.
+crossings: layout
+	mkdir -p build/crossings
+	python3 benches/crossings.py > build/crossings.toml
+	failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for crossing in $(CROSSINGS); do \
+	    run=build/crossings/$$bench-$$crossing; \
+	    signoff sim build/crossings.toml $$bench --corner $$crossing -j 4 --out $$run > $$run.log 2>&1 || failed="$$failed $$bench-$$crossing"; \
+	    cat $$run.log; \
+	  done; \
+	done; \
+	test -z "$$failed" || (echo "failed:$$failed"; exit 1)
 
 # TESTS AND SIGN-OFF
 test:
