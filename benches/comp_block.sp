@@ -148,7 +148,8 @@ foreach temperature 105 80
   set tail_current = "$&tail_current"
 
   * RESOLVE
-  * Overdrive 0.1 mV past each trip, from a set state and from a step out of the band at 1 us
+  * Overdrive 0.1 mV past each trip, from a set state and from a step out of the band at 1 us.
+  * The step passes the comparator's 18 us input filter, so it runs for 100 us.
   set resolve = 0
   set step_resolve = 0
   foreach leaving 0 1
@@ -175,7 +176,7 @@ foreach temperature 105 80
       alterparam ref0 = $tap
       reset
       option temp=$temperature
-      tran 5n 11u
+      tran 20n 101u
       let crossed = abs(v(out) - $out0) gt $vhalf
       let crossing = vecmin(time + 1 - crossed)
       if $start = $past

@@ -58,7 +58,8 @@ let vref_powerup = v(vref)[length(time) - 1]
 set vref_powerup = $&vref_powerup
 let corner_temp = v(die_temp)[0]
 set corner_temp = $&corner_temp
-alterparam supply_start = nominal_vdd
+let supply = nominal_vdd
+alterparam supply_start = $&supply
 reset
 
 * OPERATING POINT

@@ -9,7 +9,7 @@ Vdd vdd 0 dc {vdd} pwl(0 {supply_start} 10u {vdd})
 .ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(xdut.xshdn.ref)={ic_shdn_ref}
 .ic v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b} v(xdut.xwarn.ref)={ic_warn_ref}
 
-.save v(shdn) v(warn) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
+.save v(shdn) v(warn) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl) v(xdut.xladder.fine19) v(xdut.xladder.fine12)
 .save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
 .save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
 .save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
@@ -40,14 +40,15 @@ foreach celsius -40 125
 end
 
 * STATE-STARTED AT 92.5 C, BOTH FLAGS WRONG
-* The pins then write code +7 at 20 us and 0000 again at 35 us, each in one write.
-* The new taps raise the shutdown trip, so SHDN must stay low through both writes.
+* The pins then write code +7 at 20 us and 0000 again at 120 us, each in one write.
+* The new taps raise the shutdown trip, so SHDN must stay low through both writes. The
+* taps settle into the comparator's input filter, so each code is held for 100 us.
 alterparam supply_start = $vdd
 alterparam new0 = 1
 alterparam new1 = 1
 alterparam new2 = 1
 alterparam write_start = 20u
-alterparam write_end = 35u
+alterparam write_end = 120u
 set target = 92.5
 set attempt = 0
 set good = 0
@@ -121,7 +122,7 @@ while ($good = 0) and ($attempt lt 4)
     alterparam pin_tail = $&pin
     reset
     option temp = $celsius
-    tran 0.05u 50u
+    tran 0.05u 220u
     let vref_start = v(xdut.vref)[0]
     if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
       set good = 1
@@ -149,19 +150,22 @@ else
   let all_right = all_right * right
 
   * TRIM WRITE
-  * Seven half units of the fine section, one per code step.
+  * TSH must reach the selected fine node, seven half units up, and come back.
   meas tran tsh_before find v(xdut.tsh) at=19u
-  meas tran tsh_written find v(xdut.tsh) at=34u
-  meas tran tsh_after find v(xdut.tsh) at=50u
   meas tran tsl_before find v(xdut.tsl) at=19u
-  meas tran tsl_written find v(xdut.tsl) at=34u
-  meas tran shdn_highest max v(shdn) from=15u to=50u
+  meas tran tsh_written find v(xdut.tsh) at=119u
+  meas tran tsl_written find v(xdut.tsl) at=119u
+  meas tran node_written find v(xdut.xladder.fine19) at=119u
+  meas tran tsh_after find v(xdut.tsh) at=220u
+  meas tran node_after find v(xdut.xladder.fine12) at=220u
+  meas tran shdn_highest max v(shdn) from=15u to=220u
   let half_unit = (tsh_before - tsl_before) / 4
   let moved = (tsh_written - tsh_before) / half_unit
   let moved_low = (tsl_written - tsl_before) / half_unit
-  let returned = abs(tsh_after - tsh_before) / half_unit
-  let right = (abs(moved - 7) lt 0.2) * (abs(moved_low - 7) lt 0.2) * (returned lt 0.05) * (shdn_highest lt 0.1 * vdd)
-  echo trim write: TSH moved $&moved steps and TSL $&moved_low steps, back within $&returned steps, SHDN highest $&shdn_highest V, right $&right
+  let off_written = abs(tsh_written - node_written) / half_unit
+  let off_after = abs(tsh_after - node_after) / half_unit
+  let right = (abs(moved - 7) lt 0.2) * (abs(moved_low - 7) lt 0.2) * (off_written lt 0.05) * (off_after lt 0.05) * (shdn_highest lt 0.1 * vdd)
+  echo trim write: TSH moved $&moved steps and TSL $&moved_low steps, TSH off its node by $&off_written and $&off_after steps, SHDN highest $&shdn_highest V, right $&right
   let all_right = all_right * right
 end
 

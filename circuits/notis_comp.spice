@@ -8,15 +8,16 @@ XMTAIL tail BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5
 XMIN left in_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; WL 360 um2 for 0.8 mV offset
 XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* INPUT FILTERS
+* INPUT FILTER
 * A 20 mV supply step moves VPTAT against the taps by up to 50 mV for about 2 us while
-* the core's loop recovers. Both inputs pass the same 18 us low-pass, so the difference
-* is filtered and no DC error is added (the gates draw no current). At 5.5 us the
-* inputs still came within 0.4 mV of a change.
+* the core's loop recovers. The difference of the two inputs passes a 26 us low-pass
+* (both resistors and the sources into one capacitor across the gates). The gates draw
+* no current, so no DC error is added, and the common mode is not filtered, so the
+* capacitor draws no charge from VREF or VPTAT at power-up. Filters to VSS on each input
+* drew that charge through the ladder and VREF still moved 0.26 % at 150 us.
 XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350 ; 2 MOhm
-XCFIN in_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5 ; 9 pF
 XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350
-XCFREF ref_filtered VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=5
+XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; 5.4 pF
 
 * MIRROR LOAD
 XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair

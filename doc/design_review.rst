@@ -31,7 +31,7 @@ First review of the plan
      - Breaks every row
      - INP = VB and INN = VA, with the op-amp output rising with INP.
      - ``loop`` reports a phase margin of 0 when the loop gain at 10 Hz is not positive.
-       The swapped inputs as a planted fault are not built yet.
+       The swapped op-amp inputs are a planted fault that the loop row catches.
    * - R3
      - A 2 uA second stage puts the PG pole at 0.24 MHz and leaves 35 to 48 degrees.
      - Breaks the phase margin row
@@ -122,7 +122,8 @@ Second review of the plan
      - R1, R2 and Rs are built from one unit (w 5.73 um, l 60.9 um) in notis_bgr, and the
        string has left notis_ladder. The layout must draw them as one interleaved array with
        one orientation and end dummies.
-     - The schematic, ``bgr_block``. The array is not drawn yet.
+     - The schematic, ``bgr_block``, and the drawn array (28 units and two end dummies,
+       interleaved, one orientation), clean in DRC and LVS.
    * - S2
      - A signed shift or error passes a row with only a maximum however far negative it goes
        (106 C at 1.62 V and 102 C at 1.98 V read -4 C).
@@ -142,15 +143,82 @@ Second review of the plan
      - A one-point trim through static pins has no pins and no network to act on, and adding
        them after the layout changes the matched array and every extracted trip.
      - The stretch row cannot be built
-     - Static trim pins on the shutdown taps, with a range of at least 10 C each way and a
-       step of at most 2 C, are to be added to the ladder before it is drawn.
-     - Not built yet (trim).
+     - TRIM3..TRIM0, a signed code with 0000 untrimmed, pick TSH and TSL from a fine section
+       of half units inside notis_ladder, drawn with the ladder.
+     - ``top`` writes code +7 and back at 92.5 C. The trim search is not built yet.
+
+Third review: the first cut as built
+------------------------------------
+
+The first cut was read against the specification and simulated outside its sign-off
+corners (sf and fs, the crossings, another draw of samples).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - At fs, 105 C, the comparator pair has 54 mV of VSD and both trips read 5.5 C high.
+     - Risks both trip rows
+     - The pair's body moves from its tail to VDD. sf and fs at 1.62 V are signed-off corners.
+     - ``comp_block`` at all five corners, with rows of the project's own on the systematic
+       offset (0.5 mV) and the pair's VSD less VDSAT (50 mV); ``trip`` at sf and fs.
+   * - R17
+     - Another draw of samples voids a run through a false operating point of a shorted
+       dummy.
+     - Breaks CI on a change of netlist or seed
+     - No shorted dummy in any schematic. No transient starts from an operating point that
+       fails the guard, and every state-started transient holds the core's nodes at it.
+     - ``trip`` with 30 samples under seeds 1 and 7 (``make mismatch-seed7``).
+   * - R18
+     - The top bench starts from a false operating point at sf.
+     - Breaks the function row at sf
+     - The trip search's guard and retry in top, startup, idd and loop.
+     - ``top``, ``startup``, ``idd`` and ``loop`` at all five corners.
+   * - R19
+     - A smooth false branch with VREF 13 % high passes the old step check.
+     - Wrong trips with no error
+     - Every step is judged against VREF settled by a power-up transient at the same corner
+       and sample, with VA - VB under 1 mV and no watched node outside the rails.
+     - ``tests/test_trips.py`` with a step on a branch 13 % high, an unbalanced step and an
+       unsettled step, each of which must fail.
+   * - R20
+     - A -20 mV supply step sets SHDN held at mid-band, and its hysteresis holds it.
+     - Risks the function in service
+     - Both comparator inputs pass the same 18 us low-pass inside notis_comp.
+     - ``supply_step`` at all five corners, a row of the project's own (no flag change).
+   * - R21
+     - The one-point trim reads a flag with hysteresis.
+     - Breaks the trimmed row
+     - The search starts at +7 and steps down one code at a time.
+     - Not built yet (trim search).
+   * - R22
+     - Blank trim pins read eleven steps from the untrimmed code.
+     - Breaks the untrimmed window in the field
+     - 0000 is the untrimmed code, signed from -8 to +7.
+     - Every untrimmed row runs at 0000; ``top`` writes +7 and back mid-run.
+   * - R23
+     - The extraction drops the names that nodesets and probes use.
+     - Risks every row on the extraction
+     - Every net that a bench names is labelled in the layout. A bench log that names a
+       missing node fails its bench.
+     - ``tests/test_logcheck.py``; every bench runs on the extracted core.
+   * - R24
+     - The start-up fires several times at the slow corner.
+     - Risks reference settling on the extracted core
+     - The sense inverter releases KICK slowly, so the start-up fires once.
+     - ``startup`` on the extracted core at all five corners.
 
 Changes since the plan
 ----------------------
 
-Three changes to the plan came out of the first cut, and none has yet had a review of its
-own by readers outside the design:
+These changes to the plan came out of the design work, and none has yet had a review of
+its own by readers outside the design:
 
 - The PTAT string moved from notis_ladder into notis_bgr (S1), so notis_ladder has no VPTAT
   port.
@@ -158,3 +226,8 @@ own by readers outside the design:
   margin and the reference took 56.7 us to settle at the slow corner.
 - Each comparator has two long-channel inverters between its gain stage and its output
   inverter, so that the trip search cannot end a step with OUT between the rails.
+- The comparator's input pair has its body at VDD, not at its tail (R16).
+- Each comparator filters both of its inputs with the same 18 us low-pass (R20).
+- The start-up releases PG slowly, through a weak sense pull-down into 0.5 pF (R24).
+- Every bench that starts a transient from an operating point also holds the core's nodes
+  there by .ic.
