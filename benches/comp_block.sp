@@ -149,7 +149,7 @@ foreach temperature 105 80
 
   * RESOLVE
   * Overdrive 0.1 mV past each trip, from a set state and from a step out of the band at 1 us.
-  * The step passes the comparator's 26 us input filter, so it runs for 100 us.
+  * The step passes the comparator's 13 us input filter, so it runs for 100 us.
   set resolve = 0
   set step_resolve = 0
   foreach leaving 0 1

@@ -10,14 +10,15 @@ XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 
 
 * INPUT FILTER
 * A 20 mV supply step moves VPTAT against the taps by up to 50 mV for about 2 us while
-* the core's loop recovers. The difference of the two inputs passes a 26 us low-pass
+* the core's loop recovers. The difference of the two inputs passes a 13 us low-pass
 * (both resistors and the sources into one capacitor across the gates). The gates draw
 * no current, so no DC error is added, and the common mode is not filtered, so the
 * capacitor draws no charge from VREF or VPTAT at power-up. Filters to VSS on each input
-* drew that charge through the ladder and VREF still moved 0.26 % at 150 us.
+* drew that charge through the ladder and VREF still moved 0.26 % at 150 us. A longer
+* filter holds the flags back after power-up at the hot crossings.
 XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350 ; 2 MOhm
 XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350
-XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 ; 5.4 pF
+XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=30 l=45 ; 2.7 pF
 
 * MIRROR LOAD
 XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair

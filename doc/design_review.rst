@@ -190,7 +190,7 @@ corners (sf and fs, the crossings, another draw of samples).
    * - R20
      - A -20 mV supply step sets SHDN held at mid-band, and its hysteresis holds it.
      - Risks the function in service
-     - The difference of the comparator's inputs passes a 26 us low-pass inside notis_comp
+     - The difference of the comparator's inputs passes a 13 us low-pass inside notis_comp
        (a resistor in each input and one capacitor across the gates).
      - ``supply_step`` at all five corners, a row of the project's own (no flag change).
    * - R21
@@ -228,7 +228,7 @@ its own by readers outside the design:
 - Each comparator has two long-channel inverters between its gain stage and its output
   inverter, so that the trip search cannot end a step with OUT between the rails.
 - The comparator's input pair has its body at VDD, not at its tail (R16).
-- Each comparator filters the difference of its inputs with a 26 us low-pass (R20).
+- Each comparator filters the difference of its inputs with a 13 us low-pass (R20).
 - The start-up releases PG slowly, through a weak sense pull-down into 0.5 pF (R24).
 - Every bench that starts a transient from an operating point also holds the core's nodes
   there by .ic.

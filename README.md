@@ -1,6 +1,6 @@
 # NOTIS over-temperature monitor
 
-NOTIS is an over-temperature monitor hard macro for a SKY130 (sky130A) microcontroller. It raises WARN at 80 C and SHDN at 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. A bandgap core makes a PTAT voltage and a reference, a resistor ladder divides the reference into two pairs of thresholds, and two continuous-time comparators hold the PTAT voltage against them. Each comparator's output selects its own lower tap once it trips, which gives the hysteresis.
+NOTIS is an over-temperature monitor hard macro for a SKY130 (sky130A) microcontroller. It raises WARN at 80 C and SHDN at 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. A bandgap core makes a PTAT voltage and a reference, a resistor ladder divides the reference into two pairs of thresholds, and two continuous-time comparators hold the PTAT voltage against them. Each comparator's output selects its own lower tap once it trips, which gives the hysteresis. Four static trim pins move the shutdown taps in steps of 1.4 C.
 
 The technique follows the over-temperature detector of the integrated class-D power amplifier for inductive powering of medical implants (Section II.D, Fig. 17 and 18), which ran from 5 V with a PTAT slope near 4 mV/C. At 1.8 V the PTAT slope is 1.6 mV/C, every input pair is a low-threshold PMOS, and the hysteresis step is two ladder units (9 mV, 5.5 C).
 
@@ -16,56 +16,90 @@ The technique follows the over-temperature detector of the integrated class-D po
        ▲                  │  VA, VB ──────────►  IB ◄── IBOP               │
        └──── VREF ────────┤                                                │
                           ├── VREF ──► notis_ladder ── TSH TSL TWH TWL     │
-                          └── VPTAT ─┐                   │   │   │   │     │
+                          │            ▲ TRIM3..0      │   │   │   │       │
+                          └── VPTAT ─┐                 │   │   │   │       │
                                      ├─► notis_comp (SHDN) ◄─┴───┘   │     │
                                      └─► notis_comp (WARN) ◄─────────┴─────┘
 ```
 
 | Cell | Ports | Content |
 |---|---|---|
-| notis | VDD VSS WARN SHDN | Top level, schematic, with estimated wire loads between blocks |
-| notis_bgr | VDD VSS PG VA VB VREF VPTAT IBOP | pnp_05v5 core at 1:8 (Q2 as eight instances), pfet_01v8 mirrors, R1, R2 and the PTAT string Rs from one res_xhigh_po unit |
-| notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 11 pF MIM compensation |
-| notis_startup | VDD VSS PG VREF | Pulls PG low while VREF is below about 0.56 V |
-| notis_ladder | VREF VSS TSH TSL TWH TWL | res_xhigh_po ladder with four taps and end dummies |
-| notis_comp | VDD VSS IN REFH REFL OUT BIASP | pfet_01v8_lvt pair, gain stage, inverter output, tap select driven from OUT |
+| notis | VDD VSS WARN SHDN TRIM0 TRIM1 TRIM2 TRIM3 | Top level, schematic, with estimated wire loads between blocks |
+| notis_bgr | VDD VSS PG VA VB VREF VPTAT IBOP | pnp_05v5 core at 1:8 (Q2 as eight instances), pfet_01v8 mirrors, R1, R2 and the PTAT string Rs from one res_xhigh_po unit. Drawn |
+| notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 11 pF MIM compensation. Drawn |
+| notis_startup | VDD VSS PG VREF | Pulls PG low while VREF is below about 0.56 V and releases it slowly, so it fires once |
+| notis_ladder | VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TSH TSL TWH TWL | res_xhigh_po ladder with four taps and a trim selector on the shutdown taps. Drawn |
+| notis_comp | VDD VSS IN REFH REFL OUT BIASP | pfet_01v8_lvt pair with its body at VDD, a 13 us low-pass on the difference of its inputs, gain stage, inverter output, tap select driven from OUT |
 
 The PTAT string sits in notis_bgr rather than in notis_ladder, so that R1, R2 and Rs are drawn from one identical unit in one array. The trip depends on Rs/R1 and R2/R1, not on the string's match to the ladder.
 
+Each comparator low-passes the difference of its two inputs (a 2 MOhm resistor in each and 2.7 pF across the gates). A 20 mV supply step with 100 ns edges moves VPTAT against the taps by up to 50 mV for about 2 us while the core's loop recovers, and a flag held at mid-band of its 9 mV hysteresis would otherwise follow it. The filter carries no DC current, so it moves no trip.
+
+## Trim
+
+TRIM3..TRIM0 are static inputs from the host's fuses or registers, read as a two's complement code from -8 to +7. The code 0000, which blank fuses and reset registers read, is the untrimmed setting. The selector, two trees of transmission gates inside notis_ladder, picks TSH and TSL together from a fine section of half units (two short units in parallel), so the hysteresis stays two short units at every code. A higher code raises both shutdown taps and the shutdown trip.
+
+| Code | TRIM3..0 | Shutdown trip, rising, tt |
+|---|---|---|
+| -8 | 1000 | 94.87 C |
+| 0 | 0000 | 105.98 C |
+| +7 | 0111 | 115.71 C |
+
+The step is 1.39 C at both ends (`make trim-codes`, run once outside CI on commit 165b71f, drawn core from its extraction). The one-point trim search that picks a code on each part is not built yet.
+
+## Layout
+
+The bandgap core, the op-amp and the ladder are drawn by one Magic script, layout/notis_core.tcl, with the kit's device generators. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
+
+| Cell | Size | Matching as drawn |
+|---|---|---|
+| notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it, Q3 beside it. R1, R2 and Rs as one interleaved array of 28 units in one orientation, with a shorted dummy at each end. M1 to M4 in one row of four fingers each, in the order M2 M3 M1 M4 M4 M1 M3 M2, with dummy fingers at both ends |
+| notis_opamp | 178.5 um x 198.0 um | Input pair as 16 fingers of w 20 each, ABBA ABBA ABBA ABBA above BAAB BAAB BAAB BAAB. Load mirror ABBA. Bias, tail and second-stage source as fingers of one width on one diffusion. Cc as six 30 um x 30 um MIM units |
+| notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation in chain order, the short units around the taps between the long groups, a shorted dummy at each end. The trim selector beside the fine section |
+
+![notis_bgr](doc/notis_bgr.png)
+![notis_opamp](doc/notis_opamp.png)
+![notis_ladder](doc/notis_ladder.png)
+
+Every port and every inner net that a bench names is labelled on metal. All three are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
+
 ## Results
 
-Every figure below is from the schematic (transistor level, kit devices, estimated wire loads). Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low). The trip, supply and top benches set their own temperatures. The start-up bench runs at 1.62 V at every corner.
+The figures below come from one `signoff run signoff/notis.toml` and one `signoff run signoff/notis_core.toml` on commit 05e5f2c. In every row the bandgap core, op-amp and ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and the estimated wire loads between blocks. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step and top benches set their own temperatures. The start-up bench runs at 1.62 V at every corner.
 
-| Figure | Specification | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Shutdown trip, rising | 93 C to 117 C | 105.98 C | 105.93 C | 105.82 C | met |
-| Shutdown trip, rising, 30 mismatch samples at tt | 93 C to 117 C | 103.67 C to 109.37 C (mean 105.82, sigma 1.51) | | | met |
-| Warning trip, rising | 68 C to 92 C | 80.85 C | 80.85 C | 80.79 C | met |
-| Warning trip, rising, 30 mismatch samples at tt | 68 C to 92 C | 77.36 C to 83.21 C (mean 80.59, sigma 1.37) | | | met |
-| Shutdown hysteresis | 3 C to 8 C | 5.59 C | 5.53 C | 5.53 C | met |
-| Shutdown hysteresis, 30 mismatch samples | 3 C to 8 C | 5.42 C to 5.75 C | | | met |
-| Warning hysteresis | 3 C to 8 C | 5.59 C | 5.64 C | 5.59 C | met |
-| Warning hysteresis, 30 mismatch samples | 3 C to 8 C | 5.48 C to 5.75 C | | | met |
-| Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.106 C | 0.107 C | 0.108 C | met |
-| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 16.95 us | 30.39 us | 13.25 us | met |
-| Both flags valid after the same ramp | at most 50 us | 7.43 us | 9.82 us | 10.15 us | met |
-| Loop phase margin (Tian's method at PG) | at least 50 deg | 76.5 deg | 85.6 deg | 67.0 deg | met |
-| Supply current at 1.8 V, 27 C | at most 40 uA | 26.08 uA | | | met |
-| Whole circuit raises the right flags | 1 | 1 | 1 | 1 | met |
-| Model shutdown trip against the transistors | at most 1 C | | | | model not built |
-| Shutdown trip after one-point trim (stretch) | within 2 C | | | | trim not built |
-| Logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 | | | | logic and flow not built |
+| Figure | Specification | tt | slow | fast | sf | fs | Status |
+|---|---|---|---|---|---|---|---|
+| Shutdown trip, rising | 93 C to 117 C | 105.98 C | 105.98 C | 105.93 C | 105.50 C | 106.09 C | met |
+| Shutdown trip, rising, 30 samples, seed 1 | 93 C to 117 C | 103.57 C to 108.62 C (mean 105.85, sigma 1.37) | | | | | met |
+| Warning trip, rising | 68 C to 92 C | 80.90 C | 80.85 C | 80.85 C | 80.47 C | 81.01 C | met |
+| Warning trip, rising, 30 samples, seed 1 | 68 C to 92 C | 78.11 C to 83.53 C (mean 80.85, sigma 1.36) | | | | | met |
+| Shutdown hysteresis | 3 C to 8 C | 5.53 C | 5.53 C | 5.53 C | 5.53 C | 5.53 C | met |
+| Shutdown hysteresis, 30 samples, seed 1 | 3 C to 8 C | 5.48 C to 5.69 C | | | | | met |
+| Warning hysteresis | 3 C to 8 C | 5.59 C | 5.59 C | 5.59 C | 5.64 C | 5.59 C | met |
+| Warning hysteresis, 30 samples, seed 1 | 3 C to 8 C | 5.43 C to 5.80 C | | | | | met |
+| Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.107 C | 0.111 C | 0.107 C | 0.108 C | 0.108 C | met |
+| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 17.8 us | 38.1 us | 13.2 us | 32.8 us | 12.5 us | met |
+| Both flags valid after the same ramp | at most 50 us | 10.3 us | 11.4 us | 35.9 us | 11.3 us | 41.7 us | met |
+| Loop phase margin (Tian's method at PG) | at least 50 deg | 77.5 deg | 86.5 deg | 68.2 deg | 84.8 deg | 70.9 deg | met |
+| Supply current at 1.8 V, 27 C | at most 40 uA | 25.7 uA | | | | | met |
+| Whole circuit raises the right flags (with a trim write) | 1 | 1 | 1 | 1 | 1 | 1 | met |
+| Shutdown trip, rising, drawn core extracted (notis_core) | 93 C to 117 C | 105.98 C | 105.98 C | 105.93 C | 105.50 C | 106.09 C | met, listed as open (see below) |
+| Comparator systematic offset, shutdown and warning (own row) | within 0.5 mV | 0.04 mV | 0.06 mV | 0.01 mV | 0.02 mV | 0.15 mV | met |
+| Comparator input pair, VSD less VDSAT (own row) | at least 50 mV | 309 mV | 331 mV | 284 mV | 425 mV | 126 mV | met |
+| Flag changes under 20 mV supply steps at mid-band (own row) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Model shutdown trip against the transistors | at most 1 C | | | | | | model not built |
+| Shutdown trip after one-point trim (stretch) | within 2 C | | | | | | trim search not built |
+| Logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 | | | | | | logic and flow not built |
 
-These figures are from the schematic and come from one `signoff run signoff/notis.toml` on commit 7ff369b (SIGNOFF OPEN, 15 of 23 items met). The planted fault that swaps the op-amp's input pair was caught in the same run (the loop bench reads a margin of 0 degrees). The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient must be added back by the model, which is not built yet.
+Both configurations ended SIGNOFF OPEN with every failure on the pending list. notis_core's DRC, LVS and extraction pass for all three drawn cells, and its planted layout fault (one Q2 emitter left off E2) is caught by LVS. The row shutdown_rise_extracted is met at all five corners, but signoff counts it as extracted only when every listed cell has a layout, and the start-up and comparators are not drawn, so it stands in signoff/pending with a reason that starts with 'tool:'. The planted fault that swaps the op-amp's inputs in the schematic and the layout alike reads a margin of 0 degrees at every corner (`signoff run signoff/notis.toml --only faults` on commit f00d08c).
 
-Two crossings of the corners were run once outside CI, on the same commit, with `signoff sim signoff/notis.toml startup loop --corner slow --at temp=125` and `--corner fast --at temp=-40`:
+The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient must be added back by the model, which is not built yet.
 
-| Crossing | Reference settling | Flags valid | Phase margin |
-|---|---|---|---|
-| ss, 1.62 V, 125 C | 14.5 us | 11.3 us | 76.0 deg |
-| ff, 1.62 V (start-up) or 1.98 V (loop), -40 C | 18.9 us | 7.8 us | 75.1 deg |
+At tt the supply-step bench finds the comparator's filtered inputs at least 3.5 mV from a change (of 4.5 mV at mid-band). Flags valid is longest at fast and fs, where the flags must rise through the input filter after the core settles.
 
-The other blocks' crossings (passives against transistors, the comparator and ladder benches) have not been run yet.
+@@SEED7@@
+
+@@CROSSINGS@@
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -77,11 +111,11 @@ Run the main job, the whole circuit's trips at the typical corner:
 
     signoff sim signoff/notis.toml trip --corner tt --samples 0
 
-Run the tests and the whole sign-off (this is what CI runs):
+Run the tests and the whole sign-off (this is what CI runs, after `make layout` draws the core):
 
     make check
 
-`make BENCH CORNER=slow` runs one bench at one corner, and `make test` runs the pytest suite alone.
+`make BENCH CORNER=slow` runs one bench at one corner, and `make test` runs the pytest suite alone. Three targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes` and `make crossings`.
 
 ## Layout of the tree
 
@@ -89,7 +123,8 @@ Run the tests and the whole sign-off (this is what CI runs):
 |---|---|
 | circuits/ | One hand-written subcircuit a file, and the top level notis.spice |
 | benches/ | ngspice decks, one for each bench of the sign-off, and the block benches |
-| notis/ | Python: trip extraction from the trip and supply benches, gm/ID tables |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| notis/ | Python: trip extraction from the trip and supply benches, the check of a bench log for missing nodes, gm/ID tables |
+| layout/ | The layout script of the drawn core |
+| signoff/ | The two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, the cases that the project writes (tests/cases) and the planted faults (tests/faults) |
-| doc/ | Design review table and design failures |
+| doc/ | Design review table, design failures, and the layout pictures with their script |

@@ -40,9 +40,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Comparator input pair in triode at fs.** At fs, 105 C, the pair's tail sat at 0.79 V and the diode-side drain at 0.74 V, so every trip at fs read 5.5 C high, and at 1.62 V the comparator block bench found no bracket at all (pair margin -29 mV). The pair's body was tied to its tail. With the body at VDD the tail rises by the body effect, and every input device keeps 0.12 V to 0.43 V of VSD above VDSAT at all five corners, with a systematic offset of at most 0.15 mV.
 - **A trip step voided by the transient's own operating point.** Under mismatch (seed 1, sample 6) the plain operating point at 40 C passed every guard, but the transient that followed, with the flag held high by .ic, started from VREF at -3245 V, and at 1.79 V on three retries. The search then had no plausible step and the sample was void. Every state-started transient now also holds the core's nodes (VREF, PG, VA, VB, VPTAT, IBOP, E2, E3, the ladder's ends and the op-amp's inner nodes) at the guarded operating point by .ic.
 - **A smooth false branch passed the old step check.** The old check compared VREF at t = 0 with the same step's operating point, which shares its error. Every step is now judged against VREF settled by a power-up transient at the same corner and sample (within 2 %), with VA - VB under 1 mV and every watched node inside the rails; the trip extraction rejects a step outside these.
-- **The start-up fired twice at the slow corner.** After the first kick VREF overshot to 1.4 V, the op-amp then lifted PG to 0.59 V, M7 pulling PG up before the Miller node recovered, and the core nearly collapsed, so the start-up fired again at 14.5 us. A weaker pull-down removed the overshoot but fired three times. The sense inverter now releases KICK slowly (a weak pull-down into 0.5 pF), and the start-up fires once at every corner tried. Settling at the slow corner went from 32 us to 39 us on the extracted core.
+- **The start-up fired twice at the slow corner.** After the first kick VREF overshot to 1.4 V, the op-amp then lifted PG to 0.59 V, M7 pulling PG up before the Miller node recovered, and the core nearly collapsed, so the start-up fired again at 14.5 us. A weaker pull-down removed the overshoot but fired three times. The sense inverter now releases KICK slowly (a weak pull-down into 0.5 pF), and the start-up fires once at the slow and fs corners, the two whose waveforms were read. Settling at the slow corner went from 32 us to 39 us on the extracted core.
 - **A 20 mV supply step set a flag held at mid-band.** The step's edge carries PG with VDD through the mirror gates, the Miller capacitor carries that edge onto the op-amp's first-stage output, M6 throttles and M7 lifts PG, so the mirrors lose about 10 % of their current for about 2 us. VPTAT moved 33 mV against the tap where the band leaves 4.5 mV. A 20 pF capacitor from PG to VDD (30 mV) and 20 pF on the first-stage output (24 mV) helped little. The comparator's inputs are now filtered alike. With a 5.5 us low-pass to VSS on each input they still came within 0.3 mV of a change, and with 18 us within 3 mV.
 - **Filters to VSS on the comparator inputs moved VREF for 150 us.** Their capacitors charged through the ladder and the PTAT string at power-up, so VREF still drifted 0.1 % to 0.26 % over the last 20 us of the start-up run at tt, slow and sf, and the reference-settling row failed. One capacitor across the two gates filters only the difference, which is what the comparator decides on, and draws no common-mode charge. With it the drift is 0.04 % at the slow corner and the inputs keep 3.5 mV through the steps.
+- **Flags valid at 51.7 us at the crossing ss, 125 C, 1.62 V.** At 26 us the filter across the comparator inputs had to unwind the large negative difference of the start-up's VREF overshoot before SHDN could rise. At 13 us SHDN is valid at 41.0 us there and at 33.4 us at fs, and the inputs keep 2.5 mV through the supply steps at tt.
 - **A control vector did not survive the next analysis.** The supply-step bench compared the transient's VREF with a vector taken from the operating point, which no longer existed after `tran`, and every run failed as "no plausible operating point". Values carried across analyses are kept in `set` variables, as the trip search does.
 - **The shorted ladder dummies were in the schematic.** A resistor with both ends on VREF and its body on VSS closes a loop through the body, whose negative-resistance branch gave a false operating point in another draw of samples. The schematics hold no dummy; the layout draws them with all three terminals on VSS, and LVS drops them.
 - **A 40 um finger broke Magic's latch-up rule.** Every point of P-diffusion must lie within 15 um of an N-tap. The op-amp's input pair is drawn as 16 fingers of w 20 for each device, in two cross-coupled rows.
