@@ -65,7 +65,7 @@ Every port and every inner net that a bench names is labelled on metal. All thre
 
 ## Results
 
-The figures below come from one `signoff run signoff/notis.toml` and one `signoff run signoff/notis_core.toml` on commit 05e5f2c. In every row the bandgap core, op-amp and ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and the estimated wire loads between blocks. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step and top benches set their own temperatures. The start-up bench runs at 1.62 V at every corner.
+The figures below come from the CI script, `.ci/run`, run once on a clean clone of commit 2bd3313 (both configurations, 2009 s on 8 cores). In every row the bandgap core, op-amp and ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and the estimated wire loads between blocks. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step and top benches set their own temperatures. The start-up bench runs at 1.62 V at every corner.
 
 | Figure | Specification | tt | slow | fast | sf | fs | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,8 +78,8 @@ The figures below come from one `signoff run signoff/notis.toml` and one `signof
 | Warning hysteresis | 3 C to 8 C | 5.59 C | 5.59 C | 5.59 C | 5.64 C | 5.59 C | met |
 | Warning hysteresis, 30 samples, seed 1 | 3 C to 8 C | 5.43 C to 5.80 C | | | | | met |
 | Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.107 C | 0.111 C | 0.107 C | 0.108 C | 0.108 C | met |
-| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 17.8 us | 38.1 us | 13.2 us | 32.8 us | 12.5 us | met |
-| Both flags valid after the same ramp | at most 50 us | 10.3 us | 11.4 us | 35.9 us | 11.3 us | 41.7 us | met |
+| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 18.1 us | 37.8 us | 13.2 us | 32.6 us | 12.5 us | met |
+| Both flags valid after the same ramp | at most 50 us | 10.2 us | 11.4 us | 28.5 us | 11.3 us | 33.4 us | met |
 | Loop phase margin (Tian's method at PG) | at least 50 deg | 77.5 deg | 86.5 deg | 68.2 deg | 84.8 deg | 70.9 deg | met |
 | Supply current at 1.8 V, 27 C | at most 40 uA | 25.7 uA | | | | | met |
 | Whole circuit raises the right flags (with a trim write) | 1 | 1 | 1 | 1 | 1 | 1 | met |
@@ -91,15 +91,36 @@ The figures below come from one `signoff run signoff/notis.toml` and one `signof
 | Shutdown trip after one-point trim (stretch) | within 2 C | | | | | | trim search not built |
 | Logic bench, reset test, routing and slack | 0 failures, 0 unknowns, 0 violations, slack of at least 0 | | | | | | logic and flow not built |
 
-Both configurations ended SIGNOFF OPEN with every failure on the pending list. notis_core's DRC, LVS and extraction pass for all three drawn cells, and its planted layout fault (one Q2 emitter left off E2) is caught by LVS. The row shutdown_rise_extracted is met at all five corners, but signoff counts it as extracted only when every listed cell has a layout, and the start-up and comparators are not drawn, so it stands in signoff/pending with a reason that starts with 'tool:'. The planted fault that swaps the op-amp's inputs in the schematic and the layout alike reads a margin of 0 degrees at every corner (`signoff run signoff/notis.toml --only faults` on commit f00d08c).
+Both configurations ended SIGNOFF OPEN with every failure on the pending list. notis_core's DRC, LVS and extraction pass for all three drawn cells, and its planted layout fault (one Q2 emitter left off E2) is caught by LVS. The row shutdown_rise_extracted is met at all five corners, but signoff counts it as extracted only when every listed cell has a layout, and the start-up and comparators are not drawn, so it stands in signoff/pending with a reason that starts with 'tool:'. The planted fault that swaps the op-amp's inputs in the schematic and the layout alike is caught by the loop row in the same run, which reads a margin of 0 degrees where the loop turns into positive feedback.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient must be added back by the model, which is not built yet.
 
-At tt the supply-step bench finds the comparator's filtered inputs at least 3.5 mV from a change (of 4.5 mV at mid-band). Flags valid is longest at fast and fs, where the flags must rise through the input filter after the core settles.
+Through the supply steps the comparator's filtered inputs stay at least 2.4 mV from a change at every corner (of 4.5 mV at mid-band). Flags valid is longest at fast and fs, where the flags must rise through the input filter after the core settles.
 
-@@SEED7@@
+A second draw of the 30 mismatch samples (`make mismatch-seed7`, run once outside CI on commit 6fd95c8, whose comparator filter was longer and carries no DC current) gave every sample a value:
 
-@@CROSSINGS@@
+| Figure | Seed 7, 30 samples at tt |
+|---|---|
+| Shutdown trip, rising | 103.25 C to 108.51 C (mean 106.06, sigma 1.34) |
+| Warning trip, rising | 78.86 C to 84.02 C (mean 81.18, sigma 1.52) |
+| Shutdown hysteresis | 5.43 C to 5.64 C |
+| Warning hysteresis | 5.48 C to 5.75 C |
+
+### Crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the ranges (`make crossings`, which writes its own configuration under build/). The start-up runs are from commit 2bd3313, the others from commit 6fd95c8, which differs only in the comparator's input filter. bgr_block and opamp_block ran on the schematic, because they read device currents by instance name and the extraction renumbers the devices. The others ran with the drawn core extracted. The start-up ramps to the crossing's own supply.
+
+| Bench | ss, 125 C, 1.62 V | ff, -40 C, 1.98 V | ff, 125 C, 1.62 V | ss, -40 C, 1.62 V, R and C low | ff, 125 C, 1.98 V, R and C high |
+|---|---|---|---|---|---|
+| startup: reference settled, flags valid | 14.7 us, 41.0 us | 13.8 us, 8.8 us | 13.2 us, 28.5 us | 26.6 us, 10.9 us | 11.3 us, 25.5 us |
+| bgr_block: start-up to 1.62 V, VREF at 27 C | 13.7 us, 1.1142 V | 19.4 us, 1.1145 V | 13.1 us, 1.1141 V | 23.4 us, 1.1147 V | 13.4 us, 1.1140 V |
+| bgr_block: VREF span over -40 C to 125 C | 3.7 mV | 4.2 mV | 4.1 mV | 4.1 mV | 429 mV (false operating point at -40 C) |
+| opamp_block: offset, gain, phase margin | 0.040 mV, 84.2 dB, 59.3 deg | 0.005 mV, 83.8 dB, 57.6 deg | 0.053 mV, 84.3 dB, 50.9 deg | -0.038 mV, 82.3 dB, 59.9 deg | 0.071 mV, 84.9 dB, 58.5 deg |
+| opamp_block: tail margin at 0.65 V and 0.85 V common mode | 458 mV, 297 mV | 652 mV, 485 mV | 584 mV, 421 mV | 228 mV, 70 mV | 883 mV, 716 mV |
+| comp_block: offset, hysteresis, pair margin | 0.063 mV, 9.00 mV, 331 mV | 0.012 mV, 9.00 mV, 284 mV | 0.017 mV, 9.00 mV, 226 mV | 0.063 mV, 9.00 mV, 331 mV | 0.012 mV, 9.00 mV, 284 mV |
+| ladder_taps: TSH, TWH with VREF at 1.107 V | 0.61692 V, 0.57619 V | 0.61702 V, 0.57619 V | 0.61697 V, 0.57621 V | 0.61700 V, 0.57617 V | 0.61695 V, 0.57622 V |
+
+Every block works at every crossing, with two findings. The bgr_block bench, which takes its operating points without the guard of the system benches, lands on a false branch (VREF 0.685 V) at ff, -40 C, 1.98 V with R and C high. A start-up run at that point (on commit f2eda10, whose comparator filter was different) settled in 31.2 us, so the fault is the bench's, and it stays listed in signoff/pending. The op-amp's open-loop margin is thinnest at ff, 125 C, 1.62 V (50.9 deg, against 68 deg in the closed loop at the fast corner). The comparator bench sets its own temperatures and has no R or C that the corner changes, so its columns repeat.
 
 The rows that are not met, and the parts of the specification that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -114,6 +135,8 @@ Run the main job, the whole circuit's trips at the typical corner:
 Run the tests and the whole sign-off (this is what CI runs, after `make layout` draws the core):
 
     make check
+
+CI took 2009 s on 8 cores on commit 2bd3313, over the 30 minutes that it aims at. Most of it is the trip bench, 35 runs of about five minutes each (five corners and 30 samples, each run four bisections over transients of the whole circuit with the extracted core).
 
 `make BENCH CORNER=slow` runs one bench at one corner, and `make test` runs the pytest suite alone. Three targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes` and `make crossings`.
 
