@@ -92,34 +92,23 @@ while ($good = 0) and ($attempt lt 4)
     alterparam ic_warn = 0
     alterparam ic_warn_b = $vdd
     alterparam ic_warn_ref = $&twh
-    let pin = v(xdut.vref)
-    alterparam pin_vref = $&pin
-    let pin = v(xdut.pg)
-    alterparam pin_pg = $&pin
-    let pin = v(xdut.va)
-    alterparam pin_va = $&pin
-    let pin = v(xdut.vb)
-    alterparam pin_vb = $&pin
-    let pin = v(xdut.vptat)
-    alterparam pin_vptat = $&pin
-    let pin = v(xdut.ibop)
-    alterparam pin_ibop = $&pin
-    let pin = v(xdut.xbgr.e2)
-    alterparam pin_e2 = $&pin
-    let pin = v(xdut.xbgr.e3)
-    alterparam pin_e3 = $&pin
-    let pin = v(xdut.xladder.fine20)
-    alterparam pin_fine20 = $&pin
-    let pin = v(xdut.xladder.base_fine)
-    alterparam pin_base_fine = $&pin
-    let pin = v(xdut.xopamp.first)
-    alterparam pin_first = $&pin
-    let pin = v(xdut.xopamp.mirror)
-    alterparam pin_mirror = $&pin
-    let pin = v(xdut.xopamp.pbias)
-    alterparam pin_pbias = $&pin
-    let pin = v(xdut.xopamp.tail)
-    alterparam pin_tail = $&pin
+    * core nodes held at this operating point
+    foreach node vref pg va vb vptat ibop
+      let pin = v(xdut.{$node})
+      alterparam pin_{$node} = $&pin
+    end
+    foreach node e2 e3
+      let pin = v(xdut.xbgr.{$node})
+      alterparam pin_{$node} = $&pin
+    end
+    foreach node fine20 base_fine
+      let pin = v(xdut.xladder.{$node})
+      alterparam pin_{$node} = $&pin
+    end
+    foreach node first mirror pbias tail
+      let pin = v(xdut.xopamp.{$node})
+      alterparam pin_{$node} = $&pin
+    end
     reset
     option temp = $celsius
     tran 0.05u 220u

@@ -51,20 +51,9 @@ alterparam ic_shdn = 0
 alterparam ic_shdn_b = 0
 alterparam ic_warn = 0
 alterparam ic_warn_b = 0
-alterparam pin_vref = 0
-alterparam pin_pg = 0
-alterparam pin_va = 0
-alterparam pin_vb = 0
-alterparam pin_vptat = 0
-alterparam pin_ibop = 0
-alterparam pin_e2 = 0
-alterparam pin_e3 = 0
-alterparam pin_fine20 = 0
-alterparam pin_base_fine = 0
-alterparam pin_first = 0
-alterparam pin_mirror = 0
-alterparam pin_pbias = 0
-alterparam pin_tail = 0
+foreach node vref pg va vb vptat ibop e2 e3 fine20 base_fine first mirror pbias tail
+  alterparam pin_{$node} = 0
+end
 reset
 option temp = 105
 tran 0.2u 150u
@@ -160,37 +149,26 @@ foreach direction $directions
       let outside = outside + (v(xdut.xopamp.pbias) lt -0.05) + (v(xdut.xopamp.tail) lt -0.05)
       let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
       if plausible gt 0
-      let pin = v(xdut.vref)
-      alterparam pin_vref = $&pin
-      let pin = v(xdut.pg)
-      alterparam pin_pg = $&pin
-      let pin = v(xdut.va)
-      alterparam pin_va = $&pin
-      let pin = v(xdut.vb)
-      alterparam pin_vb = $&pin
-      let pin = v(xdut.vptat)
-      alterparam pin_vptat = $&pin
-      let pin = v(xdut.ibop)
-      alterparam pin_ibop = $&pin
-      let pin = v(xdut.xbgr.e2)
-      alterparam pin_e2 = $&pin
-      let pin = v(xdut.xbgr.e3)
-      alterparam pin_e3 = $&pin
-      let pin = v(xdut.xladder.fine20)
-      alterparam pin_fine20 = $&pin
-      let pin = v(xdut.xladder.base_fine)
-      alterparam pin_base_fine = $&pin
-      let pin = v(xdut.xopamp.first)
-      alterparam pin_first = $&pin
-      let pin = v(xdut.xopamp.mirror)
-      alterparam pin_mirror = $&pin
-      let pin = v(xdut.xopamp.pbias)
-      alterparam pin_pbias = $&pin
-      let pin = v(xdut.xopamp.tail)
-      alterparam pin_tail = $&pin
-      reset
-      option temp = $celsius
-      tran 0.1u $stop
+        * core nodes held at this operating point
+        foreach node vref pg va vb vptat ibop
+          let pin = v(xdut.{$node})
+          alterparam pin_{$node} = $&pin
+        end
+        foreach node e2 e3
+          let pin = v(xdut.xbgr.{$node})
+          alterparam pin_{$node} = $&pin
+        end
+        foreach node fine20 base_fine
+          let pin = v(xdut.xladder.{$node})
+          alterparam pin_{$node} = $&pin
+        end
+        foreach node first mirror pbias tail
+          let pin = v(xdut.xopamp.{$node})
+          alterparam pin_{$node} = $&pin
+        end
+        reset
+        option temp = $celsius
+        tran 0.1u $stop
         let vref_start = v(xdut.vref)[0]
         if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
           set good = 1
