@@ -1,15 +1,20 @@
 CORNER ?= tt
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
-BENCHES := trip supply supply_step startup loop idd top trim bgr_block opamp_block comp_block
+BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block
 CROSSINGS := ss_125c_1v62 ff_m40c_1v98 ff_125c_1v62 ss_m40c_1v62_rc_low ff_125c_1v98_rc_high
 CROSSING_BENCHES := bgr_block opamp_block comp_block ladder_taps startup
 # These read device currents by instance name, which the extraction renumbers.
 SCHEMATIC_BENCHES := bgr_block opamp_block
 
-.PHONY: all check test signoff layout crossings plots gmid cases mismatch-seed7 trim-codes model-spread $(BENCHES)
+.PHONY: all main check test signoff layout crossings plots gmid cases mismatch-seed7 trim-codes model-spread $(BENCHES)
 
 all: check
+
+# MAIN JOB
+# The whole circuit's trips at the typical corner, with the drawn core extracted.
+main: layout
+	signoff sim $(CONFIG) trip --corner tt --samples 0
 
 # BENCHES AT ONE CORNER
 $(BENCHES): layout
