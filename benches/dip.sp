@@ -64,7 +64,8 @@ foreach celsius 112 -40
     let last_us = last_us * (last_us gt 0)
     let valid_back = vecmax(time * (1 - valid_high) * after)
     let valid_back_us = (valid_back - back) * 1e6
-    echo dips at $celsius C, dip at $start us: flags right $&last_us us after the supply returns, VALID high $&valid_back_us us after
+    let valid_back_us = valid_back_us * (valid_back_us gt 0)
+    echo dips at $celsius C, dip at $start us: flags right $&last_us us and VALID high $&valid_back_us us after the supply returns
     if last_us gt flags_last_us
       let flags_last_us = last_us
     end

@@ -58,7 +58,7 @@ foreach celsius $first $second
   let valid_end = v(valid)[last]
   let valid_wrong = v(valid) lt 0.9 * v(vddi)
   let valid_last_us = vecmax(time * valid_wrong) * 1e6
-  echo power-up at $celsius C: VALID $&valid_end V at the end, last low at $&valid_last_us us
+  echo power-up at $celsius C: VALID $&valid_end V at the end and last low at $&valid_last_us us
   if valid_end lt 0.9 * v(vddi)[last]
     echo VALID is not high at the end of the run at $celsius C
     let cold_last_us = 1e3
