@@ -53,6 +53,7 @@ plots: layout
 	signoff sim build/plots.toml vptat_taps --corner tt -j 1 --out build/plots/vptat_taps
 	signoff sim build/plots.toml startup --corner slow -j 1 --out build/plots/startup_slow
 	signoff sim build/plots.toml loop --corner tt -j 1 --out build/plots/loop
+	signoff sim build/plots.toml dip --corner tt -j 1 --out build/plots/dip
 	python3 doc/plots.py $(VALUES) --label "$(LABEL)"
 
 # TESTS AND SIGN-OFF

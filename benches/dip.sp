@@ -26,6 +26,11 @@ foreach celsius 112 -40
     let lowest = vecmin(fraction * above + (1 - above))
     echo dips at $celsius C: SHDN lowest $&lowest of the supply while it is above 1.2 V
     let shdn_lowest = lowest
+
+    * waveforms for the datasheet
+    set wr_singlescale
+    set wr_vecnames
+    wrdata dip_hot.data v(vddi) v(xdut.vref) v(valid) v(shdn)
   end
 
   * required flag states

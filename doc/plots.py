@@ -157,6 +157,33 @@ def plot_loop_gain(runs):
     save(figure, "loop_gain.png")
 
 
+# HOT POWER-UP AND SUPPLY DIPS
+
+def plot_dip_hot(runs):
+    run = runs / "dip" / "spec" / "dip" / "tt"
+    table = read_table(run / "dip_hot.data")
+    micro = [time * 1e6 for time in table["time"]]
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 2])
+    upper.plot(micro, table["v(vddi)"], color="black", label="VDD")
+    upper.plot(micro, table["v(xdut.vref)"], color="tab:blue", label="VREF")
+    upper.axhline(1.2, color="black", linestyle=":", linewidth=0.8)
+    upper.set_ylabel("Voltage (V)")
+    upper.legend(loc="lower right", fontsize=9)
+
+    lower.plot(micro, table["v(shdn)"], color=SHUTDOWN, label="SHDN")
+    lower.plot(micro, table["v(valid)"], color="tab:green", linestyle="--", label="VALID")
+    lower.set_ylim(-0.1, 2.0)
+    lower.set_ylabel("Output (V)")
+    lower.set_xlabel("Time from the start of the supply ramp (us)")
+    lower.legend(loc="lower right", fontsize=9)
+
+    for axes in (upper, lower):
+        axes.grid(alpha=0.3)
+    upper.set_xlim(0, micro[-1])
+    save(figure, "dip_hot.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 doc/plots.py")
     parser.add_argument("values", nargs="?", default="build/signoff/notis/spec/values.csv",
@@ -170,6 +197,7 @@ def main(argv=None):
         plot_trip_histogram(ROOT / arguments.values, arguments.label)
         plot_startup_slow(runs)
         plot_loop_gain(runs)
+        plot_dip_hot(runs)
     except CurveError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
