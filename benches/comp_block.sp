@@ -16,14 +16,14 @@ IBIAS biasp 0 2.5u
 VIN in 0 dc {vin} pwl(0 {vin} 1u {vin} 1.01u {vstep})
 VREFH refh 0 {refh}
 VREFL refl 0 {refl}
-XCOMP vdd_comp 0 in refh refl out biasp notis_comp
+XCOMP vdd_comp 0 in refh refl out biasp vdd_comp notis_comp
 
 * FLAG LOAD
 XLOADP flagb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; hd inv_1
 XLOADN flagb out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 CLOAD out 0 20f
 
-.ic v(out)={out0} v(xcomp.outb)={outb0} v(xcomp.ref)={ref0}
+.ic v(xcomp.state)={out0} v(xcomp.outb)={outb0} v(xcomp.ref)={ref0}
 
 .control
 set num_threads=1

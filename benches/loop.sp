@@ -8,10 +8,10 @@ Rsupply vdd vddi 10
 * zero-valued shunt current probe. Keep it in step with the top cell.
 xbgr vddi 0 pg va vb vref vptat ibop notis_bgr
 xopamp vddi 0 vb va pgo ibop notis_opamp
-xstart vddi 0 pg vref notis_startup
+xstart vddi 0 pg vref valid notis_startup
 xladder vddi 0 vref 0 0 0 0 tsh tsl twh twl notis_ladder
-xshdn vddi 0 vptat tsh tsl shdn pg notis_comp
-xwarn vddi 0 vptat twh twl warn pg notis_comp
+xshdn vddi 0 vptat tsh tsl shdn pg valid notis_comp
+xwarn vddi 0 vptat twh twl warn pg valid notis_comp
 Cw_pg pg 0 100f
 Cw_vptat vptat 0 60f
 Cw_vref vref 0 40f
@@ -22,6 +22,7 @@ Cw_tsh tsh 0 20f
 Cw_tsl tsl 0 20f
 Cw_twh twh 0 20f
 Cw_twl twl 0 20f
+Cw_valid valid 0 40f
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 Vload vload 0 {vdd}

@@ -15,7 +15,7 @@ Vdd vdd 0 {supply_v}
 Vbias biasp 0 {bias_v}
 Vtap tap 0 {tap_v}
 Vin in 0 dc {in_v} ac 1
-xcomp vdd 0 in tap tap out biasp notis_comp
+xcomp vdd 0 in tap tap out biasp vdd notis_comp
 xload_p out_n out vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; kit inverter load
 xload_n out_n out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 Cload out 0 20f
@@ -81,7 +81,7 @@ foreach case shdn_rise shdn_fall warn_rise warn_fall
       dc vin $&low $&high $resolution
       let top = $supply + 0.05
       let outside = 0
-      foreach node out xcomp.tail xcomp.left xcomp.stage1 xcomp.stage2 xcomp.sharp1 xcomp.sharp2 xcomp.outb xcomp.ref xcomp.in_filtered xcomp.ref_filtered
+      foreach node out xcomp.tail xcomp.left xcomp.stage1 xcomp.stage2 xcomp.sharp1 xcomp.sharp2 xcomp.state xcomp.outb xcomp.ref xcomp.in_filtered xcomp.ref_filtered
         let outside = outside + (vecmax(v({$node})) gt top) + (vecmin(v({$node})) lt -0.05)
       end
       let half = $supply / 2
@@ -126,7 +126,7 @@ foreach case shdn_rise shdn_fall warn_rise warn_fall
       op
       let top = $supply + 0.05
       let outside = 0
-      foreach node out xcomp.tail xcomp.left xcomp.stage1 xcomp.stage2 xcomp.sharp1 xcomp.sharp2 xcomp.outb xcomp.ref xcomp.in_filtered xcomp.ref_filtered
+      foreach node out xcomp.tail xcomp.left xcomp.stage1 xcomp.stage2 xcomp.sharp1 xcomp.sharp2 xcomp.state xcomp.outb xcomp.ref xcomp.in_filtered xcomp.ref_filtered
         let outside = outside + (v({$node}) gt top) + (v({$node}) lt -0.05)
       end
       if outside = 0

@@ -2,7 +2,7 @@
 .include circuits/notis.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-xdut vddi 0 warn shdn trim0 trim1 trim2 trim3 notis
+xdut vddi 0 warn shdn valid trim0 trim1 trim2 trim3 notis
 Rsupply vdd vddi 10
 
 * TRIM PINS
@@ -25,13 +25,15 @@ Rtrim1 trim1_drive trim1 1k
 Rtrim2 trim2_drive trim2 1k
 Rtrim3 trim3_drive trim3 1k
 
-* Each flag drives a kit inverter and 20 fF of routing. The inverters have a supply
-* of their own so that the macro's current is read alone.
+* Each flag and VALID drives a kit inverter and 20 fF of routing. The inverters have
+* a supply of their own so that the macro's current is read alone.
 Vload vload 0 {vdd}
 xload_warn warn 0 0 vload vload warn_n sky130_fd_sc_hd__inv_1
 xload_shdn shdn 0 0 vload vload shdn_n sky130_fd_sc_hd__inv_1
 Cload_warn warn 0 20f
 Cload_shdn shdn 0 20f
+xload_valid valid 0 0 vload vload valid_n sky130_fd_sc_hd__inv_1
+Cload_valid valid 0 20f
 
 * The kit's res_xhigh_po lets the solver settle on a false operating point (VREF
 * thousands of volts below ground) or overflow. These starting guesses, near the

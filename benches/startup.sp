@@ -5,7 +5,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * die temperature as a node, for the flags' required states
 Btemp die_temp 0 v=temper
 
-.save v(vddi) v(xdut.vref) v(shdn) v(warn) v(die_temp)
+.save v(vddi) v(xdut.vref) v(shdn) v(warn) v(valid) v(die_temp)
 .save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
 .save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
@@ -98,12 +98,48 @@ if $judged = 0
   let valid_us = 1e3
 end
 
+* VALID: its last rise through half the supply
+let points = length(time)
+let valid_high = v(valid) gt (0.5 * nominal_vdd)
+let valid_rise = valid_high[1,points - 1] - valid_high[0,points - 2]
+let rise_times = time[1,points - 1] * (valid_rise gt 0)
+let release = vecmax(rise_times)
+let valid_end = valid_high[points - 1]
+let release_us = release * 1e6
+if (release = 0) or (valid_end = 0)
+  echo VALID never released
+  let release_us = 1e3
+end
+
+* reference and the comparators' inputs at the release, against the end of the run
+let vref_peak = vecmax(vref)
+let at_release = time eq release
+let vref_release = vecmax(vref * at_release)
+let release_error_pct = 100 * (vref_release - $vref_settled) / $vref_settled
+let shdn_margin = v(xdut.vptat) - v(xdut.tsh)
+let warn_margin = v(xdut.vptat) - v(xdut.twh)
+let shdn_shift = (vecmax(shdn_margin * at_release) + vecmin(shdn_margin * at_release) - shdn_margin[points - 1]) * 1e3
+let warn_shift = (vecmax(warn_margin * at_release) + vecmin(warn_margin * at_release) - warn_margin[points - 1]) * 1e3
+echo at the release: VREF $&vref_release V, VPTAT - TSH off its final value by $&shdn_shift mV, VPTAT - TWH by $&warn_shift mV
+let tap_error = shdn_shift
+if abs(warn_shift) gt abs(shdn_shift)
+  let tap_error = warn_shift
+end
+if release_us ge 1e3
+  let release_error_pct = 1e3
+  let tap_error = 1e3
+end
+
 * no figure without a plausible settled reference
 if $good = 0
   echo no plausible operating point after four tries, so the settling cannot be judged
 else
   echo vref_settle_us = $&settle_us
   echo flags_valid_us = $&valid_us
+  echo valid_release_us = $&release_us
+  echo vref_peak_v = $&vref_peak
+  echo vref_release_error_pct = $&release_error_pct
+  echo release_tap_error_mv = $&tap_error
 end
 .endc
 .end

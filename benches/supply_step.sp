@@ -5,7 +5,7 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 5u {vsupply} 5.1u {vsupply - step_mv
 .include benches/notis_dut.inc
 
 .param ic_shdn=0 ic_shdn_b=0 ic_warn=0 ic_warn_b=0
-.ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
+.ic v(xdut.xshdn.state)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(xdut.xwarn.state)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
 
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)

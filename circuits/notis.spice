@@ -1,16 +1,16 @@
-.subckt notis VDD VSS WARN SHDN TRIM0 TRIM1 TRIM2 TRIM3
+.subckt notis VDD VSS WARN SHDN VALID TRIM0 TRIM1 TRIM2 TRIM3
 
 * CORE
 xbgr VDD VSS pg va vb vref vptat ibop notis_bgr
 xopamp VDD VSS vb va pg ibop notis_opamp
-xstart VDD VSS pg vref notis_startup
+xstart VDD VSS pg vref VALID notis_startup
 
 * THRESHOLDS
 xladder VDD VSS vref TRIM0 TRIM1 TRIM2 TRIM3 tsh tsl twh twl notis_ladder
 
 * FLAGS
-xshdn VDD VSS vptat tsh tsl SHDN pg notis_comp
-xwarn VDD VSS vptat twh twl WARN pg notis_comp
+xshdn VDD VSS vptat tsh tsl SHDN pg VALID notis_comp
+xwarn VDD VSS vptat twh twl WARN pg VALID notis_comp
 
 * WIRE LOADS BETWEEN BLOCKS
 Cw_pg pg VSS 100f          ; wire load, core to both comparator tails
@@ -23,4 +23,5 @@ Cw_tsh tsh VSS 20f         ; wire load
 Cw_tsl tsl VSS 20f         ; wire load
 Cw_twh twh VSS 20f         ; wire load
 Cw_twl twl VSS 20f         ; wire load
+Cw_valid VALID VSS 40f     ; wire load, start-up to both comparators
 .ends

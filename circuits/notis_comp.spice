@@ -1,4 +1,4 @@
-.subckt notis_comp VDD VSS IN REFH REFL OUT BIASP
+.subckt notis_comp VDD VSS IN REFH REFL OUT BIASP VALID
 
 * INPUT PAIR
 * The pair's body is VDD. Tied to the tail it left the pair 54 mV of VSD at fs, 105 C, in
@@ -30,29 +30,64 @@ XMSOURCE stage2 BIASP VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 
 
 * SHARPENING INVERTERS
 * Two long-channel inverters multiply the gain by several hundred, so that no step of
-* the trip search can leave OUT between the rails. Their length holds the crowbar
+* the trip search can leave state between the rails. Their length holds the crowbar
 * current near 1 uA while stage2 crosses their threshold.
 XMSHARP1P sharp1 stage2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSHARP1N sharp1 stage2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSHARP2P sharp2 sharp1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMSHARP2N sharp2 sharp1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* OUTPUT AND ITS INVERSE
-XMOUTP OUT sharp2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOUTN OUT sharp2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOUTBP outb OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMOUTBN outb OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* DECISION AND ITS INVERSE
+XMSTATEP state sharp2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSTATEN state sharp2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOUTBP outb state VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMOUTBN outb state VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * TAP SELECT
-* Both gates of each switch come from OUT and outb, so a state set on OUT fixes the tap.
+* Both gates of each switch come from state and outb, so a state set on them fixes the
+* tap, and the forced pin leaves the tap to the comparator.
 XSHN REFH outb ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSHP REFH OUT ref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSLN REFL OUT ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSHP REFH state ref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSLN REFL state ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSLP REFL outb ref VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* VALID BUFFERS
+XMVALIDBP validb VALID VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMVALIDBN validb VALID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMVALIDP valid_buf validb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMVALIDN valid_buf validb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* FILTER HOLD
+* While not valid each filter resistor is shorted, so the capacitor follows the inputs'
+* difference within about 0.5 us and draws no charge through 2.6 MOhm afterwards. Once
+* open, the switches carry only their junction leakage, fA at 125 C against 2.6 MOhm.
+XSWINN IN validb in_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWINP IN valid_buf in_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWREFN ref validb ref_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWREFP ref valid_buf ref_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* RELEASE DELAY
+* The force lifts about 0.5 us after the filter switches open, so the comparator decides
+* from its held inputs before the pin follows it. A falling VALID forces at once.
+XMRELP release validb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up, slow rise
+XMRELN release validb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCREL release VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+XMARMBP releaseb release VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long against crowbar on the slow edge
+XMARMBN releaseb release VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMARMP armed releaseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMARMN armed releaseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* FORCED OUTPUT
+* OUT is the NAND of outb and armed, so it is state once armed and high before.
+XMOUTP1 OUT outb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOUTP2 OUT armed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOUTN1 OUT outb outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOUTN2 outn armed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 CWSTAGE1 stage1 VSS 10f ; wire load
 CWSTAGE2 stage2 VSS 10f ; wire load
 CWREF ref VSS 20f ; wire load
+CWSTATE state VSS 10f ; wire load
 CWOUT OUT VSS 20f ; wire load
 .ends
