@@ -16,6 +16,11 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 10u {vsupply})
 .param ic_shdn=0 ic_shdn_b=1.8 ic_warn=0 ic_warn_b=1.8
 .ic v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
 
+* The same states as starting guesses for the plain operating points, which .ic does
+* not reach. Without them an operating point within a few degrees of a comparator's
+* threshold falls back on gmin stepping and takes about 40 times as long.
+.nodeset v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
+
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.xshdn.ref) v(xdut.xwarn.ref) v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
 .save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
@@ -24,9 +29,18 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 10u {vsupply})
 .csparam transient_us=10
 
 .control
+* The searched tap's crossing of VPTAT is found first from guarded operating points
+* over the whole range. Operating points leave out the comparator's offset, so the
+* transients then bisect within 3 C of that crossing, which holds the trip of every
+* part whose comparator offset stays under about 4.8 mV.
 set range_low = 40
 set range_high = 150
-set bisections = 11
+set point_resolution = 0.05
+set point_limit = 16
+set half_bracket = 3
+set halvings = 7
+let transient_runs = $halvings + 2
+set transient_runs = $&transient_runs
 
 let nominal = nominal_vdd
 if supply_search = 1
@@ -50,7 +64,7 @@ foreach supply $supplies
 
 * REFERENCE FROM A POWER-UP
 * A transient from zero supply cannot land on the false branches of an operating
-* point, so every step's operating point is judged against the VREF it settles to.
+* point, so every operating point is judged against the VREF it settles to.
 alterparam vsupply = $supply
 alterparam supply_start = 0
 alterparam ic_shdn = 0
@@ -103,40 +117,59 @@ foreach direction $directions
   end
   reset
 
+  * Operating points first (transient 0) over the whole range, then transients
+  * (transient 1) within the bracket about the crossing. Each stage runs its two
+  * ends first. The operating points then follow the straight line between the
+  * bracket's ends, and the transients halve.
+  set transient = 0
+  set searching = 1
+  set transients = 0
+  set reruns = 0
+  set points = 0
   set low = $range_low
   set high = $range_high
+  let width = $range_high - $range_low
+  set width = $&width
   set count = 0
-  while $count lt $bisections + 2
+  while $searching = 1
 
-    * range ends first, then halves
     if $count = 0
-      set celsius = $range_low
+      set celsius = $low
     else
       if $count = 1
-        set celsius = $range_high
+        set celsius = $high
       else
-        let middle = ($low + $high) / 2
-        set celsius = $&middle
+        if $transient = 0
+          set celsius = $next_point
+        else
+          let middle = ($low + $high) / 2
+          set celsius = $&middle
+        end
       end
     end
 
-    * settled reference and tap, then the transient from that operating point
+    * GUARDED OPERATING POINT
     * The kit's resistors give Newton false solutions at some temperatures, and every
-    * other start tried gave the same ones. A step whose operating point is implausible,
-    * or whose transient does not start from it, is moved by 2 mC and run again.
+    * other start tried gave the same ones. A point that is implausible, or whose
+    * transient does not start from it, is moved by 2 mC and run again.
     set target = $celsius
     set attempt = 0
+    set step_runs = 0
     set good = 0
     while ($good = 0) and ($attempt lt 4)
       let shifted = $target + 0.002 * $attempt
       set celsius = $&shifted
       option temp = $celsius
       op
+      let next = $points + 1
+      set points = $&next
       let vref_settled = v(xdut.vref)
       let tap = v(xdut.{$tap_node})
+      let vptat_settled = v(xdut.vptat)
       let va_vb = v(xdut.va) - v(xdut.vb)
       set vref_settled = $&vref_settled
       set tap = $&tap
+      set vptat_settled = $&vptat_settled
       set va_vb = $&va_vb
 
       * nodes outside the rails
@@ -147,31 +180,43 @@ foreach direction $directions
       end
       let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
       if plausible gt 0
-        * core nodes held at this operating point
-        foreach node vref pg va vb vptat ibop
-          let pin = v(xdut.{$node})
-          alterparam pin_{$node} = $&pin
-        end
-        foreach node e2 e3
-          let pin = v(xdut.xbgr.{$node})
-          alterparam pin_{$node} = $&pin
-        end
-        foreach node fine20 base_fine
-          let pin = v(xdut.xladder.{$node})
-          alterparam pin_{$node} = $&pin
-        end
-        foreach node first mirror pbias tail
-          let pin = v(xdut.xopamp.{$node})
-          alterparam pin_{$node} = $&pin
-        end
-        reset
-        option temp = $celsius
-        tran 0.2u $stop
-        let vref_start = v(xdut.vref)[0]
-        if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
+        if $transient = 0
           set good = 1
         else
-          echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
+          * core nodes held at this operating point
+          foreach node vref pg va vb vptat ibop
+            let pin = v(xdut.{$node})
+            alterparam pin_{$node} = $&pin
+          end
+          foreach node e2 e3
+            let pin = v(xdut.xbgr.{$node})
+            alterparam pin_{$node} = $&pin
+          end
+          foreach node fine20 base_fine
+            let pin = v(xdut.xladder.{$node})
+            alterparam pin_{$node} = $&pin
+          end
+          foreach node first mirror pbias tail
+            let pin = v(xdut.xopamp.{$node})
+            alterparam pin_{$node} = $&pin
+          end
+          reset
+          option temp = $celsius
+          tran 0.2u $stop
+          if $step_runs = 0
+            let next = $transients + 1
+            set transients = $&next
+          else
+            let next = $reruns + 1
+            set reruns = $&next
+          end
+          set step_runs = 1
+          let vref_start = v(xdut.vref)[0]
+          if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
+            set good = 1
+          else
+            echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
+          end
         end
       else
         echo false operating point at $celsius C, VREF $vref_settled V, VA - VB $va_vb V, $&outside nodes outside the rails
@@ -182,40 +227,142 @@ foreach direction $directions
     * the extraction fails the whole search on this record
     if $good = 0
       echo unsettled $flag $direction $celsius $supply after four tries
+      set searching = 0
     end
 
-    let out = v({$flag})
-    let last = length(out) - 1
-    let out_end = out[last]
+    * CROSSING OF VPTAT AND THE TAP
+    if ($searching = 1) and ($transient = 0)
+      echo point $flag $direction $celsius $supply $vptat_settled $tap $vref_settled $vref_powerup $va_vb
+      let gap = $vptat_settled - $tap
+      set gap = $&gap
+      if $count = 0
+        set low_gap = $gap
+      end
+      if $count = 1
+        set high_gap = $gap
+        set moved = none
+        set same_side = 0
+        if ($low_gap gt 0) or ($high_gap lt 0)
+          echo VPTAT does not cross $tap_node from below between $low C and $high C
+          set searching = 0
+        end
+      end
+      if $count gt 1
+        set before = $moved
+        if $gap gt 0
+          set high = $celsius
+          set high_gap = $gap
+          set moved = high
+        else
+          set low = $celsius
+          set low_gap = $gap
+          set moved = low
+        end
+        strcmp again $before $moved
+        if $again = 0
+          let next = $same_side + 1
+          set same_side = $&next
+        else
+          set same_side = 1
+        end
+      end
+      let next = $count + 1
+      set count = $&next
+      let width = $high - $low
+      set width = $&width
 
-    * a flag still between the rails is run once more, ten times longer
-    if (out_end gt 0.1 * $supply) and (out_end lt 0.9 * $supply)
-      echo flag at $&out_end V after the short run, run again for ten times as long
-      let long_stop = 10 * $stop
-      set long_stop = $&long_stop
-      tran 0.5u $long_stop
-      let out = v({$flag})
-      let last = length(out) - 1
-      let out_end = out[last]
-    end
-    let out_start = out[0]
-    let vref_start = v(xdut.vref)[0]
-    let ref_start = v(xdut.x{$flag}.ref)[0]
-    echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap $vref_powerup $va_vb
+      * Next point on the line through the bracket's ends, moved past its zero by
+      * 0.4 of the resolution away from the side that moved last, so that a good
+      * estimate closes the bracket. After three moves of one side, a halving.
+      if $count gt 1
+        if $width gt $point_resolution
+          let estimate = $low - $low_gap * ($high - $low) / ($high_gap - $low_gap)
+          strcmp moved_low $moved "low"
+          strcmp moved_high $moved "high"
+          if $moved_low = 0
+            let estimate = estimate + 0.4 * $point_resolution
+          end
+          if $moved_high = 0
+            let estimate = estimate - 0.4 * $point_resolution
+          end
+          let lowest = $low + $point_resolution / 10
+          let highest = $high - $point_resolution / 10
+          let estimate = estimate + (lowest - estimate) * (estimate lt lowest) - (estimate - highest) * (estimate gt highest)
+          if $same_side ge 3
+            let estimate = ($low + $high) / 2
+          end
+          set next_point = $&estimate
+          if $count ge $point_limit
+            echo no crossing of VPTAT and $tap_node narrower than $width C after $count operating points
+            set searching = 0
+          end
 
-    * ending high is the hot side in both directions
-    let ended_high = out_end gt $supply / 2
-    if $count gt 1
-      if ended_high gt 0
-        set high = $celsius
-      else
-        set low = $celsius
+        * bracket for the transients
+        else
+          let crossing = ($low + $high) / 2
+          let bracket_low = crossing - $half_bracket
+          let bracket_high = crossing + $half_bracket
+          set crossing = $&crossing
+          set low = $&bracket_low
+          set high = $&bracket_high
+          echo crossing $flag $direction $supply $crossing
+          set transient = 1
+          set count = 0
+        end
+      end
+
+    * TRANSIENT FROM THE STATE
+    else
+      if $searching = 1
+        let out = v({$flag})
+        let last = length(out) - 1
+        let out_end = out[last]
+
+        * a flag still between the rails is run once more, ten times longer
+        if (out_end gt 0.1 * $supply) and (out_end lt 0.9 * $supply)
+          echo flag at $&out_end V after the short run, run again for ten times as long
+          let long_stop = 10 * $stop
+          set long_stop = $&long_stop
+          tran 0.5u $long_stop
+          let next = $reruns + 1
+          set reruns = $&next
+          let out = v({$flag})
+          let last = length(out) - 1
+          let out_end = out[last]
+        end
+        let out_start = out[0]
+        let vref_start = v(xdut.vref)[0]
+        let ref_start = v(xdut.x{$flag}.ref)[0]
+        echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap $vref_powerup $va_vb
+
+        * Ending high is the hot side in both directions. The two ends must fall on
+        * either side, or the trip lies outside the bracket and the search stops.
+        let ended_high = out_end gt $supply / 2
+        if $count = 0
+          set low_high = $&ended_high
+        end
+        if $count = 1
+          if ($low_high = 1) or (ended_high = 0)
+            echo no trip between the bracket ends $low C and $high C
+            set searching = 0
+          end
+        end
+        if $count gt 1
+          if ended_high gt 0
+            set high = $celsius
+          else
+            set low = $celsius
+          end
+        end
+        let next = $count + 1
+        set count = $&next
+        if $count = $transient_runs
+          set searching = 0
+        end
       end
     end
-    let next = $count + 1
-    set count = $&next
   end
-  echo search $flag $direction $supply done
+  echo search $flag $direction $supply done: $transients transients plus $reruns reruns and $points operating points
 
 end
 end

@@ -155,8 +155,11 @@ def read_spectrum(path):
 def transistor_trip():
     """The whole circuit's rising shutdown trip, by the trip bench's bisection at this corner."""
     lines = ngspice.run("model_trip", ".csparam supply_search=2\n.include benches/trip_search.inc\n")
-    steps, closed = trips.parse(lines)
-    return trips.search(steps, closed, "shdn", "rise")
+    searches = trips.parse(lines)
+    for found in searches.values():
+        if found.counts is not None:
+            print(trips.summary(found))
+    return trips.search(searches, "shdn", "rise")
 
 
 # REPORT

@@ -2,7 +2,7 @@ import math
 import sys
 
 from notis import ngspice
-from notis.trips import TripError, parse, search
+from notis.trips import TripError, parse, search, summary
 
 TARGET_C = 105.0
 STEP_C = 1.39  # shutdown trip a code at tt, from the trips at -8, 0 and +7
@@ -66,8 +66,7 @@ def kept_code(lines, vdd):
 
 def figures(lines, vdd):
     code = kept_code(lines, vdd)
-    steps, closed = parse(lines)
-    trimmed = search(steps, closed, "shdn", "rise")
+    trimmed = search(parse(lines), "shdn", "rise")
     return code, trimmed, abs(trimmed - TARGET_C)
 
 
@@ -92,6 +91,8 @@ def main():
     except (ngspice.SimulationError, TripError, KeyError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
+    for found in parse(lines).values():
+        print(summary(found))
     print(f"kept code {code:+d}, trimmed rising shutdown trip {trimmed:.3f} C")
     print(f"kept_code = {code}")
     print(f"trimmed_rise_c = {trimmed:.3f}")

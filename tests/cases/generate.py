@@ -9,10 +9,37 @@ VREF = 1.1072
 TAPS = {("shdn", "rise"): 0.6105, ("shdn", "fall"): 0.6016, ("warn", "rise"): 0.5703, ("warn", "fall"): 0.5614}
 
 
-def bisect(flag, direction, trip_c, vdd=1.8, steps=12, ref_offset=0.0, end_level=None, start_level=None,
-           inverted=False, branch=1.0, imbalance=0.0):
-    """Records of one search against a flag that trips exactly at trip_c."""
-    def record(temp):
+SLOPE_V_PER_C = 1.6e-3
+
+
+def printed(value):
+    """A number as ngspice echoes it, to six significant digits."""
+    return float(f"{value:.6g}")
+
+
+def bisect(flag, direction, trip_c, vdd=1.8, halvings=7, point_resolution=0.05, offset_c=0.03, ref_offset=0.0,
+           end_level=None, start_level=None, inverted=False, imbalance=0.0, counts=None):
+    """Records of one search against a flag that trips exactly at trip_c.
+
+    VPTAT crosses the searched tap offset_c below the trip, as a comparator offset
+    would place it. Like the bench, the search stops after the two bracket ends when
+    they do not fall on either side of the trip, and after the two range ends when
+    VPTAT does not cross the tap between them.
+    """
+    tap = TAPS[flag, direction]
+    crossing_c = trip_c - offset_c
+
+    def point(temp):
+        # a slight bow, as VREF gives the tap, so that the line through the ends misses
+        # the crossing by about 0.4 C
+        def bow(celsius):
+            return 2e-7 * (celsius - 40) * (150 - celsius)
+        vptat = tap + SLOPE_V_PER_C * (temp - crossing_c) + bow(temp) - bow(crossing_c)
+        line = (f"point {flag} {direction} {temp:.6g} {vdd} {vptat:.6g} {tap:.6g} "
+                f"{VREF:.6g} {VREF:.6g} {0.00012 + imbalance:.6g}")
+        return line, vptat - tap
+
+    def step(temp):
         tripped = (temp > trip_c if direction == "rise" else temp < trip_c) != inverted
         start = 0.0 if direction == "rise" else vdd
         end = (vdd - start) if tripped else start
@@ -20,42 +47,95 @@ def bisect(flag, direction, trip_c, vdd=1.8, steps=12, ref_offset=0.0, end_level
             start = start_level
         if end_level is not None and abs(temp - trip_c) < 1.0:
             end = end_level
-        # a false branch scales the operating point's VREF and taps alike
-        vref = VREF * branch
-        tap = TAPS[flag, direction] * branch
-        line = (f"step {flag} {direction} {temp:.4f} {vdd} {start:.4g} {end:.4g} "
-                f"{vref:.5f} {vref:.5f} {tap + ref_offset:.5f} {tap:.5f} {VREF:.5f} {0.00012 + imbalance:.6f}")
-        return line, tripped
+        line = (f"step {flag} {direction} {temp:.6g} {vdd} {start:.4g} {end:.4g} "
+                f"{VREF:.5f} {VREF:.5f} {tap + ref_offset:.5f} {tap:.5f} {VREF:.5f} {0.00012 + imbalance:.6f}")
+        # ending high is the hot side in both directions
+        return line, (end > vdd / 2)
 
-    lines = [record(40.0)[0], record(150.0)[0]]
-    low, high = 40.0, 150.0
-    for _ in range(steps):
-        middle = (low + high) / 2
-        line, tripped = record(middle)
-        lines.append(line)
-        if (tripped != inverted) == (direction == "rise"):
-            high = middle
-        else:
-            low = middle
+    def run(record, low, high, count):
+        lines = []
+        (first, low_hot), (last, high_hot) = record(low), record(high)
+        lines += [first, last]
+        if low_hot or not high_hot:
+            return lines, None
+        for _ in range(count):
+            middle = printed((low + high) / 2)
+            line, hot = record(middle)
+            lines.append(line)
+            if hot:
+                high = middle
+            else:
+                low = middle
+        return lines, (low + high) / 2
+
+    def interpolate(low, high, resolution):
+        """The bench's search for the crossing: the line through the bracket's ends,
+        moved 0.4 of the resolution past its zero away from the side that moved last."""
+        lines = []
+        (first, low_gap), (last, high_gap) = point(low), point(high)
+        lines += [first, last]
+        if low_gap > 0 or high_gap < 0:
+            return lines, None
+        moved, same_side = None, 0
+        while high - low > resolution:
+            width = high - low
+            estimate = low - low_gap * width / (high_gap - low_gap)
+            estimate += {"low": 0.4, "high": -0.4, None: 0.0}[moved] * resolution
+            estimate = min(max(estimate, low + resolution / 10), high - resolution / 10)
+            if same_side >= 3:
+                estimate = (low + high) / 2
+            line, gap = point(printed(estimate))
+            lines.append(line)
+            side = "high" if gap > 0 else "low"
+            same_side = same_side + 1 if side == moved else 1
+            moved = side
+            if gap > 0:
+                high, high_gap = printed(estimate), gap
+            else:
+                low, low_gap = printed(estimate), gap
+        return lines, (low + high) / 2
+
+    points, crossing = interpolate(40.0, 150.0, point_resolution)
+    lines = list(points)
+    steps = []
+    if crossing is not None:
+        lines.append(f"crossing {flag} {direction} {vdd} {crossing:.6g}")
+        steps, _ = run(step, printed(crossing - 3), printed(crossing + 3), halvings)
+    lines += steps
+    transients, operating_points = counts or (len(steps), len(points) + len(steps))
+    lines.append(f"search {flag} {direction} {vdd} done: {transients} transients plus 0 reruns "
+                 f"and {operating_points} operating points")
     return lines
 
 
-def closed(flag, direction, vdd=1.8):
-    return [f"search {flag} {direction} {vdd} done"]
+TRIPS = {("shdn", "rise"): 104.37, ("shdn", "fall"): 98.91, ("warn", "rise"): 80.21, ("warn", "fall"): 74.62}
 
 
 def full(order=("rise", "fall"), changes=None):
-    trips = {("shdn", "rise"): 104.37, ("shdn", "fall"): 98.91, ("warn", "rise"): 80.21, ("warn", "fall"): 74.62}
     lines = []
     for flag in ("shdn", "warn"):
         for direction in order:
             options = (changes or {}).get((flag, direction), {})
-            lines += bisect(flag, direction, trips[flag, direction], **options) + closed(flag, direction)
+            lines += bisect(flag, direction, TRIPS[flag, direction], **options)
     return lines
 
 
 def write(name, lines):
     (HERE / name).write_text(HEADER + "Doing analysis at TEMP = 40.000000 and TNOM = 27.000000\n" + "\n".join(lines) + "\n")
+
+
+def index(lines, kind, flag, direction, number=0):
+    """Index of the number-th record of one kind (point, step) of one search."""
+    found = [at for at, line in enumerate(lines) if line.startswith(f"{kind} {flag} {direction} ")]
+    return found[number]
+
+
+def edited(lines, at, old, new):
+    lines = list(lines)
+    if old not in lines[at]:
+        raise ValueError(f"{old!r} not in {lines[at]!r}")
+    lines[at] = lines[at].replace(old, new, 1)
+    return lines
 
 
 # KNOWN CROSSINGS
@@ -66,49 +146,72 @@ write("trip_reversed.log", list(reversed(full())))
 # TRUNCATED AND GARBLED
 lines = full()
 write("trip_truncated.log", lines[:20])
-short = bisect("shdn", "rise", 104.37, steps=6) + closed("shdn", "rise")
-write("trip_short_search.log", short + full()[14:])
-garbled = full()
-garbled[5] = garbled[5].rsplit(" ", 2)[0]
+write("trip_short_search.log", full(changes={("shdn", "rise"): {"halvings": 6}}))
+at = index(lines, "step", "shdn", "rise", 2)
+garbled = list(lines)
+garbled[at] = garbled[at].rsplit(" ", 2)[0]
 write("trip_garbled.log", garbled)
-nan = full()
-nan[7] = nan[7].replace("1.10720 1.10720", "nan 1.10720", 1)
-write("trip_nan.log", nan)
+at = index(lines, "step", "shdn", "rise", 4)
+write("trip_nan.log", edited(lines, at, "1.10720 1.10720", "nan 1.10720"))
+write("trip_old_close.log", [line.split(":")[0] if line.startswith("search") else line for line in lines])
 
 # REJECTED STEPS
 write("trip_wrong_start.log", full(changes={("shdn", "rise"): {"start_level": 1.8}}))
 write("trip_mid_rail.log", full(changes={("warn", "fall"): {"end_level": 0.9}}))
 write("trip_ref_off_tap.log", full(changes={("shdn", "fall"): {"ref_offset": 0.0041}}))
-both = full()
-both = [line.replace("step shdn rise 40.0000 1.8 0 0 ", "step shdn rise 40.0000 1.8 0 1.8 ") for line in both]
-write("trip_both_ends.log", both)
-false = full()
-false[9] = false[9].replace("1.10720 1.10720 0.61050 0.61050", "2.12854 2.12854 16.5635 16.5635", 1)
-write("trip_false_op.log", false)
-shifted = [line.replace("step shdn rise 40.0000 ", "step shdn rise 40.0060 ") for line in full()]
-write("trip_end_shifted.log", shifted)
-narrow = [line.replace("step shdn rise 40.0000 ", "step shdn rise 40.5000 ") for line in full()]
-write("trip_narrow_range.log", narrow)
-write("trip_inverted.log", full(changes={("warn", "rise"): {"inverted": True}}))
-vref = full()
-vref[3] = vref[3].replace(f"{VREF:.5f} {VREF:.5f}", f"{VREF * 1.002:.5f} {VREF:.5f}", 1)
-write("trip_vref_moved.log", vref)
+at = index(lines, "step", "shdn", "rise", 0)
+write("trip_both_ends.log", edited(lines, at, " 1.8 0 0 ", " 1.8 0 1.8 "))
+at = index(lines, "step", "shdn", "rise", 6)
+write("trip_false_op.log", edited(lines, at, "1.10720 1.10720 0.61050 0.61050", "2.12854 2.12854 16.5635 16.5635"))
 
-branch = [line.replace(f"{VREF:.5f} {VREF:.5f} 0.60160 0.60160", f"{VREF * 1.13:.5f} {VREF * 1.13:.5f} 0.67981 0.67981")
-          if line.startswith("step shdn fall 101.8750") else line for line in full()]
-write("trip_false_branch.log", branch)
+
+def shifted_end(lines, by):
+    at = index(lines, "step", "shdn", "rise", 0)
+    words = lines[at].split()
+    words[3] = f"{float(words[3]) + by:.6g}"
+    return lines[:at] + [" ".join(words)] + lines[at + 1:]
+
+
+write("trip_end_shifted.log", shifted_end(lines, 0.006))
+write("trip_narrow_range.log", shifted_end(lines, 0.5))
+write("trip_inverted.log", full(changes={("warn", "rise"): {"inverted": True}}))
+at = index(lines, "step", "shdn", "rise", 0)
+write("trip_vref_moved.log", edited(lines, at, f"{VREF:.5f} {VREF:.5f}", f"{VREF * 1.002:.5f} {VREF:.5f}"))
+at = index(lines, "step", "shdn", "fall", 3)
+write("trip_false_branch.log", edited(lines, at, f"{VREF:.5f} {VREF:.5f} 0.60160 0.60160",
+                                      f"{VREF * 1.13:.5f} {VREF * 1.13:.5f} 0.67981 0.67981"))
 write("trip_unbalanced.log", full(changes={("warn", "fall"): {"imbalance": 0.0011}}))
-unsettled = full()
-unsettled.insert(30, "unsettled warn rise 86.0156 1.8 after four tries")
+unsettled = list(lines)
+unsettled.insert(index(lines, "step", "warn", "rise", 3), "unsettled warn rise 86.0156 1.8 after four tries")
 write("trip_unsettled.log", unsettled)
 
+# BRACKET ABOUT THE CROSSING
+# An offset of the warning comparator puts its rising trip 3.4 C below the crossing.
+write("trip_outside_bracket.log", full(changes={("warn", "rise"): {"offset_c": -3.4}}))
+write("trip_many_transients.log", full(changes={("shdn", "rise"): {"halvings": 8}}))
+write("trip_miscounted.log", full(changes={("shdn", "fall"): {"counts": (8, 23)}}))
+write("trip_few_points_counted.log", full(changes={("shdn", "fall"): {"counts": (9, 12)}}))
+at = index(lines, "step", "warn", "fall", 1)
+write("trip_missing_end.log", lines[:at] + lines[at + 1:])
+
+# OPERATING POINTS
+write("trip_points_short.log", full(changes={("shdn", "rise"): {"point_resolution": 0.2}}))
+at = index(lines, "point", "shdn", "fall", 1)
+write("trip_points_missing_end.log", lines[:at] + lines[at + 1:])
+at = index(lines, "point", "warn", "rise", 3)
+write("trip_point_false_branch.log", edited(lines, at, f"{VREF:.6g} {VREF:.6g}", f"{VREF * 1.13:.6g} {VREF:.6g}"))
+write("trip_no_crossing.log", full(changes={("shdn", "rise"): {"offset_c": -60.0}}))
+at = [number for number, line in enumerate(lines) if line.startswith("crossing warn fall ")][0]
+words = lines[at].split()
+write("trip_crossing_moved.log", lines[:at] + [" ".join(words[:4] + [f"{float(words[4]) + 0.5:.6g}"])] + lines[at + 1:])
+
 # SUPPLY
-low = bisect("shdn", "rise", 106.0, vdd=1.62) + closed("shdn", "rise", 1.62)
-high = bisect("shdn", "rise", 102.0, vdd=1.98) + closed("shdn", "rise", 1.98)
+low = bisect("shdn", "rise", 106.0, vdd=1.62)
+high = bisect("shdn", "rise", 102.0, vdd=1.98)
 write("supply_falls.log", low + high)
 write("supply_falls_reversed.log", high + low)
-low = bisect("shdn", "rise", 102.0, vdd=1.62) + closed("shdn", "rise", 1.62)
-high = bisect("shdn", "rise", 106.0, vdd=1.98) + closed("shdn", "rise", 1.98)
+low = bisect("shdn", "rise", 102.0, vdd=1.62)
+high = bisect("shdn", "rise", 106.0, vdd=1.98)
 write("supply_rises.log", low + high)
 write("supply_one_end.log", low)
 
@@ -130,7 +233,7 @@ def trim_records(trip_code, vdd=1.8, levels=None):
 def trimmed(trip_code, trip_c, kept=None, levels=None):
     kept = trip_code if kept is None else kept
     return (trim_records(trip_code, levels=levels) + [f"trim kept code {kept} at 105.695 C"]
-            + bisect("shdn", "rise", trip_c) + closed("shdn", "rise"))
+            + bisect("shdn", "rise", trip_c))
 
 
 write("trim_known.log", trimmed(-2, 104.62))
@@ -139,7 +242,7 @@ write("trim_bottom_code.log", trimmed(-8, 99.80))
 write("trim_kept_disagrees.log", trimmed(-2, 104.62, kept=-3))
 write("trim_mid_rail.log", trimmed(-2, 104.62, levels={-1: 0.93}))
 write("trim_none.log", trim_records(-9) + ["trim found no code that raises SHDN"]
-      + bisect("shdn", "rise", 104.62) + closed("shdn", "rise"))
+      + bisect("shdn", "rise", 104.62))
 write("trim_truncated.log", trimmed(-2, 104.62)[:6])
 write("trim_no_trip.log", trimmed(-2, 104.62)[:17])
 garbled = trimmed(-2, 104.62)
@@ -238,3 +341,4 @@ def figures_text(figures):
 (HERE / "model_missing.txt").write_text(figures_text({k: v for k, v in full_figures.items() if k != "gamma"}))
 (HERE / "model_garbled.txt").write_text(figures_text(full_figures).replace("loop_l = 9.64", "loop_l = 9.6.4"))
 (HERE / "model_unlabelled.txt").write_text(figures_text(full_figures).replace("k_ptat = 8.99\n", "k_ptat 8.99\n"))
+
