@@ -1,6 +1,8 @@
 import math
+import os
 import re
 from dataclasses import dataclass, fields, replace
+from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -23,16 +25,16 @@ EDGES = {
 }
 
 # RESISTOR TEMPERATURE COEFFICIENT THAT NGSPICE DROPS
-# The kit's res_xhigh_po body is a behavioural resistor, so ngspice ignores its TC1 and
-# TC2 about 25 C. The heads are plain resistors and keep theirs, so only the body's share
-# of the core unit (w 5.73, l 60.9: 21.45 kOhm of body and two heads of 26.6 Ohm from
-# the card's formulas) is added back. The card writes the body's TC1 as
-# -1.47e-3 - 5e-7 rs, with rs the sheet resistance of the corner (2000 Ohm/sq, 2300 at
-# the high resistor corner and 1700 at the low), which is -2.47e-3/K at nominal.
-BODY_TC1_FIXED = -1.47e-3
-BODY_TC1_PER_SHEET_OHM = -5e-7
-SHEET_OHMS = {"typ": 2000.0, "high": 2300.0, "low": 1700.0}
-BODY_TC2 = 2.7e-6
+# The kit's res_xhigh_po body is a behavioural resistor, so ngspice ignores the TC1 and
+# TC2 written on its own element line. The heads are plain resistors and keep theirs,
+# so only the body's share of the core unit (w 5.73, l 60.9: 21.45 kOhm of body and two
+# heads of 26.6 Ohm from the card's formulas) is added back. The coefficients are read
+# from the body's element line in the kit's card at every corner. The card's
+# `.model resbody` line carries another TC1 with a var_mult term, but no element
+# references that model.
+KIT_CARD = "sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__res_xhigh_po.model.spice"
+KIT_SUBCIRCUIT = "sky130_fd_pr__res_xhigh_po"
+BODY_ELEMENT = "rbody"
 HEAD_TC1 = -4.3e-4
 HEAD_TC2 = -1.3e-5
 TC_NOMINAL_C = 25.0
@@ -146,26 +148,86 @@ def vptat(blocks, celsius):
     return k_ptat * across_r1(blocks, celsius)
 
 
-def body_tc1(res="typ"):
-    """The body's TC1 from the card's formula at a resistor corner (typ, high or low)."""
-    if res not in SHEET_OHMS:
-        raise ModelError(f"unknown resistor corner {res!r}")
-    return BODY_TC1_FIXED + BODY_TC1_PER_SHEET_OHM * SHEET_OHMS[res]
+@dataclass(frozen=True)
+class BodyCoefficients:
+    tc1: float  # 1/K
+    tc2: float  # 1/K2
+    path: str
+    line: int  # of the body's element line
+
+    def describe(self):
+        return (f"resistor body TC1 {self.tc1:g}/K and TC2 {self.tc2:g}/K2, from the element line "
+                f"{BODY_ELEMENT} of {KIT_SUBCIRCUIT} (line {self.line} of {self.path})")
 
 
-def resistance_ratio(celsius, tc1=None):
+def kit_card():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ModelError("PDK_ROOT is not set, so the kit's res_xhigh_po card cannot be read")
+    return Path(root) / KIT_CARD
+
+
+def body_coefficients(path):
+    """TC1 and TC2 of the body's element line in the res_xhigh_po subcircuit of a card.
+
+    The element line and its continuation lines ('+', with comment lines between them
+    passed over) must give both coefficients as plain numbers.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"cannot read the kit's resistor card: {error}") from None
+    inside = False
+    start = None
+    words = []
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        lowered = text.lower().split()
+        if not lowered or text.startswith("*"):
+            continue
+        if lowered[:2] == [".subckt", KIT_SUBCIRCUIT]:
+            inside = True
+        elif lowered[0] == ".ends":
+            if start is not None:
+                break
+            inside = False
+        elif inside and start is None and lowered[0] == BODY_ELEMENT:
+            start = number
+            words = [text]
+        elif start is not None:
+            if not text.startswith("+"):
+                break
+            words.append(text[1:])
+    if start is None:
+        raise ModelError(f"{path}: no element line {BODY_ELEMENT} in subcircuit {KIT_SUBCIRCUIT}")
+    found = {}
+    for name, value in re.findall(r"\b(tc[12])\s*=\s*(\S+)", " ".join(words), re.IGNORECASE):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise ModelError(f"{path}, line {start}: the body's {name} is {value}, not a plain number") from None
+    missing = [name for name in ("tc1", "tc2") if name not in found]
+    if missing:
+        raise ModelError(f"{path}, line {start}: the body's element line lacks {' and '.join(missing)}")
+    return BodyCoefficients(found["tc1"], found["tc2"], str(path), start)
+
+
+def kit_body_coefficients():
+    return body_coefficients(kit_card())
+
+
+def resistance_ratio(celsius, body):
     """The core unit's resistance with the body's TC over its resistance in ngspice."""
-    tc1 = body_tc1() if tc1 is None else tc1
     delta = celsius - TC_NOMINAL_C
-    body = 1 + tc1 * delta + BODY_TC2 * delta**2
+    resistance = 1 + body.tc1 * delta + body.tc2 * delta**2
     head = 1 + HEAD_TC1 * delta + HEAD_TC2 * delta**2
     share = CORE_UNIT_HEAD_SHARE
-    return ((1 - share) * body + share * head) / ((1 - share) + share * head)
+    return ((1 - share) * resistance + share * head) / ((1 - share) + share * head)
 
 
 def vbe3(blocks, celsius, resistor_tc=None):
-    """VBE of Q3. With the body's TC1 given as resistor_tc, every core current scales by
-    1/ratio, and VBE3 with it."""
+    """VBE of Q3. With the body's coefficients given as resistor_tc, every core current
+    scales by 1/ratio, and VBE3 with it."""
     delta = celsius - REFERENCE_C
     value = blocks.vbe3_v + blocks.vbe3_slope_v_per_c * delta + blocks.vbe3_curvature_v_per_c2 * delta**2
     if resistor_tc is not None:
@@ -212,10 +274,9 @@ def trips(blocks):
     return {key: trip(blocks, *key) for key in EDGES}
 
 
-def tc_shifts(blocks, res="typ"):
+def tc_shifts(blocks, body):
     """Trip shift from the resistor body's TC, which the transistors in ngspice lack too."""
-    tc1 = body_tc1(res)
-    return {key: trip(blocks, *key, resistor_tc=tc1) - trip(blocks, *key) for key in EDGES}
+    return {key: trip(blocks, *key, resistor_tc=body) - trip(blocks, *key) for key in EDGES}
 
 
 # MISMATCH

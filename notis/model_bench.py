@@ -196,7 +196,9 @@ def main(argv=None):
 
         # TRIPS
         predicted = model.trips(blocks)
-        shifts = model.tc_shifts(blocks, environment["res"])
+        body = model.kit_body_coefficients()
+        print(body.describe())
+        shifts = model.tc_shifts(blocks, body)
         for (flag, edge), value in predicted.items():
             word = "shutdown" if flag == "shdn" else "warning"
             show(f"model_{word}_{edge}_c", value)

@@ -110,26 +110,65 @@ def test_no_crossing_raises():
 
 # RESISTOR TC
 
+KIT_BODY = model.BodyCoefficients(-1.47e-3, 2.7e-6, "kit", 60)
+
+
 def test_resistor_tc_vanishes_at_its_nominal_temperature():
-    assert model.resistance_ratio(model.TC_NOMINAL_C) == pytest.approx(1.0)
+    assert model.resistance_ratio(model.TC_NOMINAL_C, KIT_BODY) == pytest.approx(1.0)
+
+
+def test_resistance_ratio_by_hand():
+    # at 125 C the body is 1 - 0.147 + 0.027 of its value at 25 C, and the heads' 0.25 %
+    # share nearly keeps the ratio
+    assert model.resistance_ratio(125.0, KIT_BODY) == pytest.approx(0.88, abs=0.001)
+    assert model.resistance_ratio(-40.0, KIT_BODY) == pytest.approx(1 + 0.09555 + 0.0114075, abs=0.001)
 
 
 def test_resistor_tc_raises_the_hot_trips():
     # R falls when hot, the core current and VBE3 rise, and the taps with them
-    shifts = model.tc_shifts(blocks("model_ideal.txt"))
-    assert 1.5 < shifts["shdn", "rise"] < 3.0
+    shifts = model.tc_shifts(blocks("model_ideal.txt"), KIT_BODY)
+    assert 0.8 < shifts["shdn", "rise"] < 1.4
     assert shifts["warn", "rise"] < shifts["shdn", "rise"]
+    doubled = model.tc_shifts(blocks("model_ideal.txt"), replace(KIT_BODY, tc1=2 * KIT_BODY.tc1))
+    assert doubled["shdn", "rise"] > 1.5 * shifts["shdn", "rise"]
 
 
-def test_body_tc1_follows_the_sheet_resistance():
-    # the card's -1.47e-3 - 5e-7 rs at 2000, 2300 and 1700 Ohm/sq
-    assert model.body_tc1() == pytest.approx(-2.47e-3)
-    assert model.body_tc1("high") == pytest.approx(-2.62e-3)
-    assert model.body_tc1("low") == pytest.approx(-2.32e-3)
-    ideal = blocks("model_ideal.txt")
-    assert model.tc_shifts(ideal, "high")["shdn", "rise"] > model.tc_shifts(ideal, "low")["shdn", "rise"]
-    with pytest.raises(model.ModelError):
-        model.body_tc1("typical")
+def test_kit_body_line_gives_the_coefficients_the_model_uses():
+    # fails when PDK_ROOT, the card or its body line is missing
+    body = model.kit_body_coefficients()
+    assert body.tc1 == -1.47e-3
+    assert body.tc2 == 2.7e-6
+    assert "sky130_fd_pr__res_xhigh_po.model.spice" in body.path
+    line = pathlib.Path(body.path).read_text().splitlines()[body.line - 1]
+    assert line.split()[0] == "rbody"
+    assert " = " not in body.describe()
+
+
+def test_card_body_line_is_read_past_the_model_line():
+    body = model.body_coefficients(CASES / "res_card_known.spice")
+    assert (body.tc1, body.tc2) == (-1.21e-3, 3.1e-6)
+    lines = (CASES / "res_card_known.spice").read_text().splitlines()
+    assert lines[body.line - 1].startswith("rbody t1 t2")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("res_card_no_body.spice", "no element line"),
+    ("res_card_no_tc2.spice", "lacks tc2"),
+    ("res_card_expression.spice", "not a plain number"),
+    ("absent.spice", "cannot read"),
+])
+def test_broken_cards_raise(name, words):
+    with pytest.raises(model.ModelError, match=words):
+        model.body_coefficients(CASES / name)
+
+
+def test_missing_kit_raises(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(model.ModelError, match="PDK_ROOT"):
+        model.kit_body_coefficients()
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(model.ModelError, match="cannot read"):
+        model.kit_body_coefficients()
 
 
 # NOISE AND CHATTER

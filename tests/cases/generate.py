@@ -1,4 +1,4 @@
-"""Writes the trip-record, gm/ID and model cases in this folder: python3 tests/cases/generate.py"""
+"""Writes the trip-record, gm/ID, model and resistor-card cases in this folder: python3 tests/cases/generate.py"""
 
 import math
 import pathlib
@@ -342,3 +342,34 @@ def figures_text(figures):
 (HERE / "model_garbled.txt").write_text(figures_text(full_figures).replace("loop_l = 9.64", "loop_l = 9.6.4"))
 (HERE / "model_unlabelled.txt").write_text(figures_text(full_figures).replace("k_ptat = 8.99\n", "k_ptat 8.99\n"))
 
+
+# RESISTOR CARDS
+# The subcircuit of the kit's res_xhigh_po card cut down to what the model reads, with
+# coefficients unlike the kit's so that a reader that falls back on the kit or on the
+# `.model resbody` line is caught.
+BODY = """.subckt  sky130_fd_pr__res_xhigh_po r0 r1 sub
++ w=1 l=1
+.param  rsheet = 2000.0
++ rbody = {rsheet*l/w}
+rend1 r0 t1 reshead r = {rhead}
++ tc1 = -4.3e-4
++ tc2 = -1.3e-5
+rbody t1 t2 r = {rbody*(1+0.01*abs(v(t1,t2)))*
++ (1.2 + 0.04) / 1.24 }
++ tc1 = -1.21e-3
+* a comment between the continuation lines
++ tc2 = 3.1e-6
+*+ tnom = 25.0
+.model resbody r tc1 = {-1.47e-3-5e-7*sky130_fd_pr__res_xhigh_po__var_mult*rsheet} tc2 = 2.7e-6 tnom = 25.0
+.ends sky130_fd_pr__res_xhigh_po
+"""
+OTHER = """.subckt  sky130_fd_pr__res_xhigh_po__base r1 r2 b
+rbody ra r2 r = {rbody}
++ tc1 = -9.9e-3
++ tc2 = 9.9e-6
+.ends sky130_fd_pr__res_xhigh_po__base
+"""
+(HERE / "res_card_known.spice").write_text(HEADER + OTHER + BODY)
+(HERE / "res_card_no_body.spice").write_text(HEADER + OTHER + BODY.replace("rbody t1 t2", "rmain t1 t2"))
+(HERE / "res_card_no_tc2.spice").write_text(HEADER + BODY.replace("+ tc2 = 3.1e-6\n", ""))
+(HERE / "res_card_expression.spice").write_text(HEADER + BODY.replace("+ tc1 = -1.21e-3", "+ tc1 = {-1.21e-3*var}"))

@@ -158,7 +158,7 @@ The model bench (`python3 -m notis.model_bench`, a command bench of signoff/noti
 - The core deck (benches/model_core.inc) holds the drawn core, op-amp, start-up and ladder at code 0000. At five temperatures from 60 C to 125 C it takes an operating point judged like the trip bench's (VREF within 2 % of a power-up at the same temperature, VA - VB under 1 mV, no labelled node outside the rails), retried 2 mC away. From VA, VB, E2, E3, VPTAT, VREF and the taps it fits dVBE at 105 C and its slope, the loop offset VB - VA, K = VPTAT/(VB - E2), VBE3(T), gamma and L, and the tap ratios.
 - The comparator deck (benches/model_comp.inc) gives each comparator its own tap on both tap inputs, with PG and the supply from the core deck at the model's trip, sweeps its input for the offset on each edge, and takes .noise at the crossing.
 - The kit's res_xhigh_po is nearly silent in .noise, so 4kTR of the two 2.58 MOhm filter resistors, the PTAT string and the ladder behind the tap is added by hand. The chance of chatter is the Gaussian tail of that noise against the band between the two edges' thresholds.
-- ngspice drops the body TC of res_xhigh_po. The kit's card writes TC1 as -1.47e-3 - 5e-7 rs with rs the sheet resistance of the corner, which is -2.47e-3/K at 2000 Ohm/sq (-2.62e-3/K with R high, -2.32e-3/K with R low), and TC2 = 2.7e-6/K2, both about 25 C. The model adds the TC back as a shift of the core current, so of VBE3 and VREF, and reports that shift apart. It is not in the figure compared with the transistors, which lack it too.
+- ngspice drops the body TC of res_xhigh_po. The body's own element line in the kit's card carries TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, about 25 C, at every corner. The card's `.model resbody` line, whose TC1 has a var_mult term, is referenced by no element. The model reads both coefficients from the body's line, prints them with the line it read, adds the TC back as a shift of the core current, so of VBE3 and VREF, and reports that shift apart. It is not in the figure compared with the transistors, which lack it too.
 
 Figures from the model bench in the CI run of the results above, with the drawn core extracted. The model, shift and noise figures are printed by the bench and kept in its command log; model_agreement is the row.
 

@@ -85,7 +85,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Setup and hold slack, slow corner, 5 % derate | ss, -40 C, 1.60 V | | 19.37, 0.63 | | ns | at least 0 | CI | OpenROAD flow |
 | Setup and hold slack, fast corner, 5 % derate | ff, -40 C, 1.95 V | | 19.83, 0.16 | | ns | at least 0 | CI | OpenROAD flow |
 
-The trips move by less than 0.6 C across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient (TC1 of -1.47e-3 - 5e-7 rs, -2.47e-3/K at 2000 Ohm/sq) shifts the core current, and so VBE3 and VREF. The model adds it back and reports the shift apart, about +2.2 C on the shutdown trip and +1.3 C on the warning trip, so a part is expected to trip near 108 C and 82 C untrimmed. Both stay inside the specification's windows, and the trim reaches 10 C each way.
+The trips move by less than 0.6 C across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient (TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, from the body's own line in the card) shifts the core current, and so VBE3 and VREF. The model adds it back and reports the shift apart, about +2.2 C on the shutdown trip and +1.3 C on the warning trip, so a part is expected to trip near 108 C and 82 C untrimmed. Both stay inside the specification's windows, and the trim reaches 10 C each way.
 
 The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 50 uV to 70 uV of noise, so chatter from noise alone is negligible.
 
