@@ -229,6 +229,52 @@ corners (sf and fs, the crossings, another draw of samples).
      - The model takes TC1 from the card's formula at the corner's sheet resistance.
      - ``tests/test_model.py``; ``model`` prints the shift at all five corners.
 
+Fourth review: outside the sign-off and the plan's next steps
+-------------------------------------------------------------
+
+The circuit was simulated outside its sign-off (further corners, power-ups and dips), and
+the next steps of the plan were read against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The model read the body's TC1 from the card's ``.model resbody`` line
+       (-1.47e-3 - 5e-7 rs, -2.47e-3/K at 2000 Ohm/sq), which no element references. The
+       body's own element line carries TC1 of -1.47e-3/K and TC2 of 2.7e-6/K², and the
+       var_mult term is 0 at typical anyway. This reverses the fix of R25.
+     - The shift for the dropped TC and the datasheet's untrimmed trips read about twice
+       too high
+     - The model reads TC1 and TC2 from the body's element line in the kit's card at every
+       corner, and prints both with the line it read.
+     - ``tests/test_model.py`` reads the kit's card and checks the coefficients, and fails
+       when the kit or the line is missing; ``model`` prints them and the shift.
+   * - R29
+     - CI took 2532 s on a clean clone (1889 s in another run). The trip bench was 8200 of
+       17500 CPU seconds, with 13 transients of the whole circuit a search.
+     - CI time grows past what a change can wait for
+     - Shorter trip searches (R34). Operating points near a comparator's threshold start
+       from the searched states as nodesets, because without them they fall back on gmin
+       stepping.
+     - ``trip``, ``supply``, ``trim`` and ``model`` print the transients and operating
+       points of each search; CI time in the README.
+   * - R34
+     - Two end transients and six halvings leave ±1.92 C about the operating points'
+       crossing for 0.06 C. That crossing leaves out the comparator's offset (0.67 C at
+       1σ), so about one draw in five of 30 samples would fail a search.
+     - Mismatch rows fail at random after a netlist change
+     - Guarded operating points find the crossing to 0.05 C, then transients bisect
+       within ±3 C of it with seven halvings (0.047 C). The two bracket ends must fall on
+       either side of the trip, or the search fails. At most 9 transients a search.
+     - ``tests/test_trips.py`` with a trip outside the bracket, ten transients and
+       miscounted logs; ``trip`` at tt and slow, and at tt with 4 samples of seed 1.
+
 Changes since the plan
 ----------------------
 

@@ -33,6 +33,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Overflow in gmin stepping.** An operating point once overflowed inside a res_xhigh_po body ("out of range for ^"), which voids the run. `rshunt` of 1 TOhm on every node, set in the sign-off configuration, removed it in the sample that showed it.
 - **Flags still between the rails at the end of a step.** Within a few hundredths of a degree of the trip the overdrive is tens of microvolts, and OUT could sit at 0.25 V for the whole of a 200 us run, because the tap feedback only acts once OUT swings. Two long-channel inverters after the gain stage multiply the gain by several hundred, which shrinks that window below the search's resolution. A step still between the rails after 10 us is run again for 100 us before it is judged.
 - **`.ic` on a subcircuit's port node is ignored and then stops the deck.** It is set on the outer node (`v(shdn)`, not `v(xdut.xshdn.out)`).
+- **The shorter trip search first ran twice as long as the old one.** At tt it took 6 min 45 s against 3 min 41 s for 13 transients a search. A plain operating point within a few degrees of the warning comparator's threshold fell back on true gmin stepping, about 8 s each against 0.2 s elsewhere and 1.3 s for a 10 us transient, and a bisection over operating points puts most of its points there. Neither a reset before each point nor another order of the points changed that. The searched states are now also given as nodesets (the same nodes and values as the .ic), which brings those points at tt to about 0.2 s, and the crossing is found along the line between the bracket's ends in about five operating points instead of fourteen. The run at tt then took 2 min 41 s. At the slow corner nearly every plain operating point still needs gmin stepping (4 s to 8 s), so there the search gains less (7 min 13 s against 8 min 47 s).
+- **ngspice's `echo` drops commas.** The closing line of a search printed its counts as "9 transients 0 reruns 23 operating points", and the trip extraction rejected it. The line joins the counts with words.
 - **`.if` in a deck loses the kit's model parameters** in ngspice 45 ("Undefined parameter crdlm3"). No deck uses `.if`.
 
 ## Corners, trim and the drawn core
