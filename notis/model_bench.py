@@ -155,8 +155,11 @@ def read_spectrum(path):
 def transistor_trip():
     """The whole circuit's rising shutdown trip, by the trip bench's bisection at this corner."""
     lines = ngspice.run("model_trip", ".csparam supply_search=2\n.include benches/trip_search.inc\n")
-    steps, closed = trips.parse(lines)
-    return trips.search(steps, closed, "shdn", "rise")
+    searches = trips.parse(lines)
+    for found in searches.values():
+        if found.counts is not None:
+            print(trips.summary(found))
+    return trips.search(searches, "shdn", "rise")
 
 
 # REPORT
@@ -193,7 +196,9 @@ def main(argv=None):
 
         # TRIPS
         predicted = model.trips(blocks)
-        shifts = model.tc_shifts(blocks, environment["res"])
+        body = model.kit_body_coefficients()
+        print(body.describe())
+        shifts = model.tc_shifts(blocks, body)
         for (flag, edge), value in predicted.items():
             word = "shutdown" if flag == "shdn" else "warning"
             show(f"model_{word}_{edge}_c", value)
