@@ -9,7 +9,7 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 10u {vsupply})
 
 * Each transient starts with the searched flag and its inverse held by .ic, so
 * that its comparator starts in a known state on a known tap. REF is not held:
-* with OUT and its inverse fixed, the operating point puts REF on the selected
+* with state and its inverse fixed, the operating point puts REF on the selected
 * tap, and every step prints REF against the tap. The other comparator is held in
 * the state it has near the searched trip, so that its own .ic jolts the solver
 * only at the far end of the range.
@@ -19,7 +19,7 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 10u {vsupply})
 * The same states as starting guesses for the plain operating points, which .ic does
 * not reach. Without them an operating point within a few degrees of a comparator's
 * threshold falls back on gmin stepping and takes about 40 times as long.
-.nodeset v(shdn)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(warn)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
+.nodeset v(xdut.xshdn.state)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(xdut.xwarn.state)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
 
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.xshdn.ref) v(xdut.xwarn.ref) v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
