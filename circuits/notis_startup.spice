@@ -1,18 +1,18 @@
 .subckt notis_startup VDD VSS PG VREF VALID
 
 * VREF SENSE
-* The long pfet keeps the inverter's threshold near 0.6 V and its current in the nA range once VREF is up.
-XP KICK VREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN KICK VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so KICK falls over about 1 us
-
-* SOFT RELEASE
-* KICK falls slowly once VREF is up, so the op-amp's Miller node recovers while the
-* pull-down fades. A fast release let M7 lift PG before M6 woke, the core collapsed
-* and the start-up fired again at the slow corner.
-XCKICK KICK VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
+* An lvt pull-up keeps the threshold near 0.65 V down to a 1.3 V supply, so the kick
+* starts early in the ramp and the same node says when VREF is up. It has no
+* capacitor, so the kick lets go as soon as VREF rises, before the mirrors overshoot.
+XP KICK VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.15 uA once VREF is up
+XN KICK VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PG PULL-DOWN
-XPD PG KICK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 40 uA, 1 V into 30 pF in 1 us
+* Limited to a few uA, so PG falls over about 2 us and the core comes up near its own
+* operating point. A 40 uA kick drove every mirror fully on and
+* VREF to 1.5 V at the slow corner.
+XPD PG KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a few uA with KICK at the supply
+
 * SUPPLY SENSE
 * 8 of 11 units of VDD against VREF, about 1.5 V at the settled VREF. 7.9 MOhm, 0.23 uA at 1.8 V.
 XRDIV1 VDD div1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -41,33 +41,25 @@ XMLB sout sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XMLOWP low sout VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLOWN low sout VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* REFERENCE LOW
-* A fast supply dip stops the mirrors and VREF falls within 1 us, faster than the kick
-* node with its capacitor. This inverter has no capacitor and an lvt pull-up, so it
-* still switches near 0.65 V at 1.3 V.
-XMVLP1 vlowm VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two for 0.1 uA at VREF
-XMVLP2 vlow VREF vlowm VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVLN vlow VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * HOLD
 * A PG mirror of about 40 nA into 1.25 pF crosses the inverter in about 20 us. A low
-* supply, a low VREF or a kick empties it at once.
-XMHOLDA holdm PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two
+* supply or a low VREF empties it at once. In a fast dip the mirrors stop and VREF
+* falls within 1 us, below the supply sense's view, so the kick node must reset it too.
+XMHOLDA holdm PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two for about 40 nA
 XMHOLDB hold PG holdm VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCHOLD hold VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF
+XCHOLD hold VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF, about 20 us with the mirror
 XMRSTK hold KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRSTL hold low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRSTV hold vlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHOLDBP holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long against crowbar on the slow ramp
 XMHOLDBN holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* VALID, THE NOR OF HOLDB, LOW AND VLOW
+* VALID, THE NOR OF HOLDB, LOW AND KICK
 XMVP1 vp1 holdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVP2 vp2 low vp1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMVP3 VALID vlow vp2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMVP3 VALID KICK vp2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMVN1 VALID holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMVN2 VALID low VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMVN3 VALID vlow VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMVN3 VALID KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE LOADS
 CWSOUT sout VSS 5f ; wire load
