@@ -11,6 +11,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Start-up at the slow corner took 56.7 us to settle within 1 %** (ss, 1.62 V, -40 C). After the start-up released PG at VREF near 0.56 V, VA and VB stayed about 26 mV apart while the partly biased first stage moved about 0.16 uA into the 20 pF Miller capacitor, so PG crept at 4 mV/us to 8 mV/us for 30 us. The 20 pF had been sized for a margin of 93 to 100 degrees. Cc is now 11 pF, which settles in 30 us at the slow corner and keeps at least 67 degrees at every corner. Raising the release threshold gave a relaxation oscillation.
 - **A start-up that sensed the core current oscillated with the loop** (31 us to 60 us). The op-amp's bias wakes about 3.5 us after the core, and M7 then pulls PG up before M6 conducts, which switches the core off again. The start-up that senses VREF was kept.
 - **nfet_01v8 of w 0.42, l 20 as a pull-down gave a singular matrix** at its inner drain node. Sizes of w 0.5, l 20 and w 0.42, l 10 converge.
+- **A 40 uA kick overshot VREF to 1.5 V at the slow corner and 1.28 V at tt** (10 us ramp to 1.62 V). It drove every mirror fully on, and its 0.5 pF soft release kept pulling while the core was already up. A pull-down limited to a few uA (w 0.42, l 8), released by an lvt-pulled VREF inverter without a capacitor, brings the core to its operating point by 11 us with a peak of 1.11 V at the slow corner. Keeping the soft release with the weaker pull-down still peaked at 1.24 V to 1.45 V.
+- **The core still collapses once after the kick, so VREF settles at 33 us at the slow corner** (19 us at tt, 1.62 V). The kick moves PG down by about 0.25 V, and Cc drags the op-amp's first node down with it. The op-amp's bias wakes about 3 us after the core, M7 then lifts PG while M6 is still nearly off, and VREF falls to 0.6 V before the first stage recharges Cc. Every later kick drags the first node down again. A PG mirror into the kick node, a capacitor from VDD to the kick node for an earlier kick, and a stronger lvt-pulled kick (a relaxation oscillation) all kept the collapse. At tt, fast and fs the peak of 1.24 V to 1.43 V comes from the same cause, M6 pulling PG down before M7 is biased. This is not closed.
+- **pfet_01v8 of w 0.42, l 20 stops the simulation at ss, -40 C** with "Pclm is not positive", like the nfet of that size. The start-up's PG mirrors use w 1.
+- **A supply sense on VDD against VREF alone missed a fast dip.** With the die at 112 C at tt, a 1 us fall to 1.3 V stops the mirrors, and VREF falls to 0.73 V within 0.5 us, below 8/11 of VDD, so VALID stayed high and SHDN fell at 81.5 us. The kick node (VREF below about 0.65 V) now also empties the hold and pulls VALID low.
+- **The supply sense reads a low supply only down to 1.28 V at the slow corner.** Below 1.62 V at ss and -40 C the op-amp's input pair runs out of headroom and VREF falls with VDD (VREF/VDD stays between 0.67 and 0.71 from 1.3 V to 1.62 V), so no fraction of VDD compared with VREF alone can switch inside 1.3 V to 1.55 V there. The 8/11 divider acts at 1.485 V falling and reads a good supply again below 1.283 V in a slow sweep (below 1.144 V at tt). A dip to 1.3 V is still caught because the kick node acts first.
+- **A hold of 0.65 pF released VALID 9 us after a dip.** With the die at 112 C the comparator's filter capacitors, held across VPTAT and the taps, charge through the ladder, and TSH was still 9 mV above its settled value at the release, so SHDN dropped for 11 us. The hold capacitor is now 1.25 pF (16 us after the supply returns at tt, 112 C).
 
 ## Op-amp
 
