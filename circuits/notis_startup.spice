@@ -42,12 +42,12 @@ XMLOWP low sout VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 p
 XMLOWN low sout VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HOLD
-* A PG mirror of about 40 nA into 1.25 pF crosses the inverter in about 20 us. A low
+* A PG mirror of about 40 nA into 1.1 pF crosses the inverter in about 18 us. A low
 * supply or a low VREF empties it at once. In a fast dip the mirrors stop and VREF
 * falls within 1 us, below the supply sense's view, so the kick node must reset it too.
 XMHOLDA holdm PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two for about 40 nA
 XMHOLDB hold PG holdm VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCHOLD hold VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF, about 20 us with the mirror
+XCHOLD hold VSS sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5 ; 1.1 pF, about 18 us with the mirror at tt
 XMRSTK hold KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMRSTL hold low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHOLDBP holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long against crowbar on the slow ramp
