@@ -12,11 +12,12 @@ set_output_delay -clock clk -max 200 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# WARN and SHDN come from the comparators and rst_n from the host, all asynchronous to clk,
-# and each ends on the first stage of a synchroniser (rst_n also on its reset pins).
+# WARN, SHDN and VALID come from the macro and rst_n from the host, all asynchronous to clk.
+# The flags end on the first stage of a synchroniser, and rst_n and VALID, through one
+# gate, on the reset synchroniser's reset pins.
 # Their wires are bounded to 20 ns instead of being timed against the clock, and the
 # hold and removal checks there are dropped.
-set asynchronous_inputs [get_ports {warn shdn rst_n}]
+set asynchronous_inputs [get_ports {warn shdn valid rst_n}]
 set_input_delay -clock clk 0 $asynchronous_inputs
 set_max_delay -ignore_clock_latency 20 -from $asynchronous_inputs
 set_false_path -hold -from $asynchronous_inputs

@@ -4,6 +4,7 @@
 module notis_ctrl (
   input  logic clk,
   input  logic rst_n,
+  input  logic valid,
   input  logic warn,
   input  logic shdn,
   output logic power_down,
@@ -15,8 +16,9 @@ module notis_ctrl (
   localparam int HOLD_SAMPLES = 4;
   localparam int SETTLE_CLOCKS = 50;
 
+  logic       reset_request_n;  // rst_n high and the flags valid
   logic       reset_meta_n;
-  logic       reset_n;          // rst_n released on a clock edge
+  logic       reset_n;          // reset request released on a clock edge
   logic [1:0] flags;
   logic [1:0] flag_meta;
   logic [1:0] flag_sync;
@@ -31,13 +33,18 @@ module notis_ctrl (
   assign flags[SHUTDOWN] = shdn;
 
   // RESET SYNCHRONISER
-  always_ff @(posedge clk or negedge rst_n) begin : reset_sync
-    if (!rst_n) begin
-      reset_meta_n <= 1'b0;
-      reset_n      <= 1'b0;
-    end else begin
+  // VALID low resets the logic like rst_n, and its release waits for the same two clocks.
+  // The reset branch is the else, so that a request at x or z (VALID unknown or floating)
+  // is taken as reset in simulation, never as a release.
+  assign reset_request_n = rst_n & valid;
+
+  always_ff @(posedge clk or negedge reset_request_n) begin : reset_sync
+    if (reset_request_n) begin
       reset_meta_n <= 1'b1;
       reset_n      <= reset_meta_n;
+    end else begin
+      reset_meta_n <= 1'b0;
+      reset_n      <= 1'b0;
     end
   end
 
@@ -54,7 +61,8 @@ module notis_ctrl (
 
   // SETTLING COUNTER
   // The comparators are valid only 50 us after the supply ramp starts, so no filter
-  // may clear before 50 clocks have passed since reset was released.
+  // may clear before 50 clocks have passed since reset was released. VALID falling
+  // restarts the count.
   always_ff @(posedge clk or negedge reset_n) begin : settle_counter
     if (!reset_n) begin
       settle_count <= '0;

@@ -3,6 +3,7 @@
 module notis_ctrl_model (
   input  logic clk,
   input  logic rst_n,
+  input  logic valid,
   input  logic warn,
   input  logic shdn,
   output logic power_down,
@@ -12,7 +13,8 @@ module notis_ctrl_model (
   localparam int RESET_STAGES = 2;
   localparam int SETTLE_CLOCKS = 50;
 
-  int         edges;            // clock edges since rst_n rose
+  logic       ready;            // rst_n and valid both exactly 1
+  int         edges;            // clock edges since ready rose
   logic [4:0] warn_line;        // [0] newest capture, [1] synchronised, [4:1] the filter's window
   logic [4:0] shdn_line;
   logic       warn_state;
@@ -27,8 +29,10 @@ module notis_ctrl_model (
     return state;
   endfunction
 
-  always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  assign ready = (rst_n === 1'b1) && (valid === 1'b1);
+
+  always @(posedge clk or negedge ready) begin
+    if (!ready) begin
       edges      <= 0;
       warn_line  <= '1;
       shdn_line  <= '1;

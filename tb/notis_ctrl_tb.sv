@@ -8,6 +8,7 @@ module notis_ctrl_tb;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
+  logic valid = 1'b1;
   logic warn = 1'b1;
   logic shdn = 1'b1;
   logic power_down;
@@ -21,12 +22,14 @@ module notis_ctrl_tb;
   int power_down_clears = 0;
   int driver_off_clears = 0;
   int driver_off_sets = 0;
+  int valid_drops = 0;          // VALID falling while DRIVER_OFF is clear
   logic last_power_down = 1'b1;
   logic last_driver_off = 1'b1;
 
   notis_ctrl dut (
     .clk        (clk),
     .rst_n      (rst_n),
+    .valid      (valid),
     .warn       (warn),
     .shdn       (shdn),
     .power_down (power_down),
@@ -36,6 +39,7 @@ module notis_ctrl_tb;
   notis_ctrl_model model (
     .clk        (clk),
     .rst_n      (rst_n),
+    .valid      (valid),
     .warn       (warn),
     .shdn       (shdn),
     .power_down (model_power_down),
@@ -60,6 +64,10 @@ module notis_ctrl_tb;
     if (!last_driver_off && model_driver_off) driver_off_sets++;
     last_power_down = model_power_down;
     last_driver_off = model_driver_off;
+  end
+
+  always @(negedge valid) begin
+    if (!last_driver_off) valid_drops++;
   end
 
   // STIMULUS HELPERS
@@ -95,6 +103,16 @@ module notis_ctrl_tb;
     shdn = ~level;
   endtask
 
+  // VALID falls at the given offset after an edge and must assert both outputs at once.
+  task automatic drop_valid(input int offset_ns, input real low_ns);
+    after_edge(offset_ns);
+    valid = 1'b0;
+    #(0.5);
+    expect_outputs(1'b1, 1'b1, "outputs asserted as VALID falls");
+    #(low_ns - 0.5);
+    valid = 1'b1;
+  endtask
+
   task automatic expect_outputs(input logic power_down_level, input logic driver_off_level, input string what);
     if (power_down !== power_down_level || driver_off !== driver_off_level) begin
       failures++;
@@ -120,6 +138,20 @@ module notis_ctrl_tb;
       expect_outputs(1'b1, 1'b1, "outputs held through the settling time");
       hold(20);
       expect_outputs(levels[0] | levels[1], levels[1], "outputs follow the flags after settling");
+    end
+
+    // VALID rising with each flag high and low, reset released long before
+    for (int levels = 0; levels < 4; levels++) begin
+      after_edge(300);
+      valid = 1'b0;
+      warn  = levels[0];
+      shdn  = levels[1];
+      hold(3);
+      valid = 1'b1;
+      hold(49);
+      expect_outputs(1'b1, 1'b1, "outputs held through the settling time after VALID rises");
+      hold(20);
+      expect_outputs(levels[0] | levels[1], levels[1], "outputs follow the flags after VALID has settled");
     end
 
     // Flag falling during the settling time
@@ -206,7 +238,57 @@ module notis_ctrl_tb;
     {warn, shdn} = 2'b11;
     hold(70);
 
-    // Seeded random flags, input timing and resets
+    // VALID falling while both outputs are clear, held low for cycles
+    {warn, shdn} = 2'b00;
+    hold(60);
+    expect_outputs(1'b0, 1'b0, "clear before VALID falls");
+    drop_valid(100, 3500);
+    hold(49);
+    expect_outputs(1'b1, 1'b1, "outputs held through the settling time after VALID returns");
+    hold(10);
+    expect_outputs(1'b0, 1'b0, "clear again after VALID returns");
+
+    // VALID glitches low, each shorter than a cycle, from 1 ns to 650 ns
+    for (int glitch = 0; glitch < 4; glitch++) begin
+      drop_valid(150 + 100 * glitch, (glitch == 0) ? 1.0 : 50.0 + 300.0 * (glitch - 1));
+      hold(10);
+      expect_outputs(1'b1, 1'b1, "outputs held after a VALID glitch");
+      hold(50);
+    end
+    expect_outputs(1'b0, 1'b0, "clear after the last VALID glitch");
+
+    // VALID glitches high while it is held low, shorter than a cycle and up to three
+    after_edge(300);
+    valid = 1'b0;
+    hold(3);
+    for (int glitch = 0; glitch < 4; glitch++) begin
+      after_edge(250);
+      valid = 1'b1;
+      if (glitch == 0) #(300);
+      else repeat (glitch) @(posedge clk);
+      #(100);
+      valid = 1'b0;
+      hold(60);
+      expect_outputs(1'b1, 1'b1, "outputs held through a VALID glitch high");
+    end
+    valid = 1'b1;
+    hold(60);
+    expect_outputs(1'b0, 1'b0, "clear once VALID stays high");
+
+    // VALID toggling while the flags chatter
+    for (int burst = 0; burst < 80; burst++) begin
+      after_edge(10 + 20 * pick(0, 48));
+      shdn = ~shdn;
+      if (pick(0, 1) == 0) warn = ~warn;
+      if (pick(0, 2) == 0) valid = ~valid;
+      repeat (pick(0, 3)) @(posedge clk);
+    end
+    valid = 1'b1;
+    {warn, shdn} = 2'b00;
+    hold(60);
+    expect_outputs(1'b0, 1'b0, "clear after VALID and the flags chattered");
+
+    // Seeded random flags, input timing, resets and VALID, mostly high
     for (int step = 0; step < RANDOM_CYCLES; ) begin
       int span;
       span = pick(1, 8);
@@ -218,14 +300,24 @@ module notis_ctrl_tb;
         7:       {warn, shdn} = {shdn, warn};
         8:       ;
         default: begin
-          if (pick(0, 19) == 0) begin
-            // The release falls half a nanosecond off the grid, so that it never meets a clock edge.
-            rst_n = 1'b0;
-            #(pick(1, 300));
-            if (pick(0, 1) == 1) repeat (pick(1, 3)) @(posedge clk);
-            #(pick(1, 300) + 0.5);
-            rst_n = 1'b1;
-          end
+          // Each release falls half a nanosecond off the grid, so that it never meets a clock edge.
+          case (pick(0, 19))
+            0: begin
+              rst_n = 1'b0;
+              #(pick(1, 300));
+              if (pick(0, 1) == 1) repeat (pick(1, 3)) @(posedge clk);
+              #(pick(1, 300) + 0.5);
+              rst_n = 1'b1;
+            end
+            1, 2: begin
+              valid = 1'b0;
+              #(pick(1, 300));
+              if (pick(0, 1) == 1) repeat (pick(1, 3)) @(posedge clk);
+              #(pick(1, 300) + 0.5);
+              valid = 1'b1;
+            end
+            default: ;
+          endcase
         end
       endcase
       repeat (span) @(posedge clk);
@@ -233,14 +325,14 @@ module notis_ctrl_tb;
     end
 
     // Coverage of the comparison
-    if (power_down_clears < 50 || driver_off_clears < 50 || driver_off_sets < 50) begin
+    if (power_down_clears < 50 || driver_off_clears < 50 || driver_off_sets < 50 || valid_drops < 20) begin
       failures++;
-      $display("too few output changes: power_down cleared %0d times, driver_off cleared %0d and set %0d",
-               power_down_clears, driver_off_clears, driver_off_sets);
+      $display("too few output changes: power_down cleared %0d times, driver_off cleared %0d and set %0d, VALID fell %0d times with driver_off clear",
+               power_down_clears, driver_off_clears, driver_off_sets, valid_drops);
     end
 
-    $display("compared %0d cycles; power_down cleared %0d times, driver_off cleared %0d and set %0d",
-             cycle, power_down_clears, driver_off_clears, driver_off_sets);
+    $display("compared %0d cycles; power_down cleared %0d times, driver_off cleared %0d and set %0d, VALID fell %0d times with driver_off clear",
+             cycle, power_down_clears, driver_off_clears, driver_off_sets, valid_drops);
     $display("failures = %0d", failures);
     $finish;
   end

@@ -56,19 +56,22 @@ The one-point trim approaches the rising trip from below, because SHDN has hyste
 
 notis_ctrl runs on the host's 1 MHz clock. Each flag passes a two-flop synchroniser and a filter that changes state only after four equal samples that differ from it. POWER_DOWN follows the filtered warning or shutdown, and DRIVER_OFF follows the filtered shutdown, so it is set by SHDN and held until SHDN has cleared. Reset (rst_n, asserted low) sets the synchronisers and filters to the asserted state, and the outputs come from the filter state alone, so both outputs are asserted from reset until four clean samples say otherwise.
 
-The flags are valid only 50 us after the supply ramp starts, so a counter keeps both filters from clearing until 50 clocks after reset is released. Reset is released on a clock edge through a two-flop reset synchroniser, so an output first clears 53 clocks after rst_n rises. The host must not release rst_n before the supply ramp starts. The filters may set at any time.
+The flags are valid only 50 us after the supply ramp starts, so a counter keeps both filters from clearing until 50 clocks after reset is released. Reset is released on a clock edge through a two-flop reset synchroniser, so an output first clears on the 53rd rising clock edge after rst_n rises. The host must not release rst_n before the supply ramp starts. The filters may set at any time.
+
+The macro's VALID output is low while its flags cannot be trusted (unpowered, during the start-up and during a supply dip). VALID low resets the logic as rst_n low does: both outputs are asserted at once, and the synchronisers, filters and settling counter restart. Its release goes through the same reset synchroniser, so after VALID rises an output can first clear on the 53rd rising clock edge, and only if its flag has read low on the four clocks before. A VALID at x or z in simulation is taken as low.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | Input | 1 MHz clock |
 | rst_n | Input | Asynchronous reset, asserted low, released on a clock edge |
+| valid | Input | VALID from NOTIS, asynchronous to clk. Low acts as rst_n low |
 | warn, shdn | Input | WARN and SHDN from NOTIS, asynchronous to clk |
 | power_down | Output | Filtered warning or shutdown |
 | driver_off | Output | Filtered shutdown, held until it clears |
 
-- The testbench (tb/notis_ctrl_tb.sv) compares both outputs on every cycle with a cycle model written apart from the RTL (tb/notis_ctrl_model.sv). It runs directed sequences (reset released with each flag high and low, a flag falling during the settling time, glitches of one to three cycles and pulses of four and five, SHDN clearing while WARN holds, both flags together, chatter at the band edges, reset asserted mid-run) and 40,000 seeded random cycles, and prints logic.failures.
-- The reset test (tb/notis_ctrl_reset_tb.sv) holds each flag at 0, 1, x or z through reset and the synchroniser, then at 0 or 1, in 64 instances, and counts every unknown on either output from the first clock after reset (logic.reset_unknowns).
-- flow/run.sh takes notis_ctrl through the kit's stock OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V, the faster of the two ff views) corners, then reads the routed block again at each corner on its own, with its extracted parasitics and a 5 % derate. The flag and reset inputs are asynchronous and end on synchronisers, so their wires are bounded to 20 ns instead of being timed against the clock.
+- The testbench (tb/notis_ctrl_tb.sv) compares both outputs on every cycle with a cycle model written apart from the RTL (tb/notis_ctrl_model.sv). It runs directed sequences (reset and then VALID released with each flag high and low, a flag falling during the settling time, glitches of one to three cycles and pulses of four and five, SHDN clearing while WARN holds, both flags together, chatter at the band edges, reset asserted mid-run, VALID falling while both outputs are clear, VALID glitches low from 1 ns to 650 ns and high for up to three cycles, VALID toggling while the flags chatter) and 40,000 seeded random cycles with VALID mostly high, and counts its failures.
+- The reset test (tb/notis_ctrl_reset_tb.sv) holds each flag and VALID at 0, 1, x or z through reset and the synchroniser, then the flags at 0 or 1 and VALID at 1, in 256 instances, and later takes VALID from 1 to its held level mid-run. It counts every unknown on either output from the first clock after reset (logic.reset_unknowns), and every output deasserted while VALID is held at 0, x or z as a failure. tb/run_logic.sh adds these to the testbench's failures and prints the sum as logic.failures.
+- flow/run.sh takes notis_ctrl through the kit's stock OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V, the faster of the two ff views) corners, then reads the routed block again at each corner on its own, with its extracted parasitics and a 5 % derate. The flag, VALID and reset inputs are asynchronous and end on synchronisers, so their wires are bounded to 20 ns instead of being timed against the clock.
 - In the whole-circuit bench the logic runs in Icarus beside the transistors through ngspice's d_cosim (tb/notis_ctrl_cosim.sv packs the ports into one input and one output vector). The clock and reset come through 1 kOhm and 10 fF with 10 ns edges, and each flag is read at half the supply. d_cosim serves one analysis a run, so the bench is a command (notis/top.py) that runs each of its transients in an ngspice run of its own.
 
 ## Layout
