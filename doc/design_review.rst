@@ -229,6 +229,37 @@ corners (sf and fs, the crossings, another draw of samples).
      - The model takes TC1 from the card's formula at the corner's sheet resistance.
      - ``tests/test_model.py``; ``model`` prints the shift at all five corners.
 
+Fourth review: beyond the specification
+---------------------------------------
+
+The circuit that met every row of the specification was simulated outside its sign-off,
+with power-ups beside the trips and supply dips below the operating range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R32
+     - Below about 1.2 V of supply the logic reads SHDN as low. A dip to 0.5 V with the die
+       at 112 C holds SHDN under the logic's threshold for 20.7 us, and after two
+       synchroniser and four filter clocks DRIVER_OFF drops for about 15 us.
+     - Defeats the fail-safe goal
+     - The macro's VALID output, low while its flags cannot be trusted, is an input of
+       notis_ctrl. VALID low resets the synchronisers, filters and settling counter at once
+       with both outputs asserted, and its release goes through the reset synchroniser, so
+       an output can first clear on the 53rd clock after VALID rises. A VALID at x or z
+       reads as low.
+     - ``logic`` drives VALID in directed sequences and in the random cycles against the
+       cycle model, and its reset test holds VALID at 0, 1, x and z, counting every unknown
+       output and every output deasserted while VALID is not 1. The planted fault with VALID
+       ignored fails the logic row. ``top`` dips the supply to 0.5 V for 20 us with the die
+       at 112 C, and DRIVER_OFF must stay above 0.9 VDD throughout.
+
 Changes since the plan
 ----------------------
 

@@ -6,6 +6,10 @@ from pathlib import Path
 from notis import ngspice
 
 STATE_CELSIUS = 92.5
+DIP_CELSIUS = 112
+DIP_VOLTS = 0.5
+# The supply's lowest point, then levels that must stay above 0.9 VDD
+DIP_RECORDS = ("supply_lowest", "valid_before", "valid_end", "shdn_end", "driver_off_lowest", "power_down_lowest")
 PIN_NODES = ("vref", "pg", "va", "vb", "vptat", "ibop", "e2", "e3", "fine20", "base_fine", "first", "mirror", "pbias", "tail")
 
 
@@ -59,6 +63,29 @@ def operating_point(lines):
     return point
 
 
+def dip(lines, vdd):
+    """What went wrong in the supply-dip run, from its 'dip NAME VALUE' records; empty if nothing."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[:1] != ["dip"] or len(words) < 2 or words[1] not in DIP_RECORDS:
+            continue
+        if len(words) != 3:
+            raise FunctionError(f"garbled record: {line.strip()!r}")
+        if words[1] in found:
+            raise FunctionError(f"two {words[1]} records")
+        found[words[1]] = number(words, line)
+    missing = [name for name in DIP_RECORDS if name not in found]
+    if missing:
+        raise FunctionError(f"dip run lacks {', '.join(missing)}")
+
+    wrong = []
+    if abs(found["supply_lowest"] - DIP_VOLTS) > 0.02:
+        wrong.append(f"supply_lowest {found['supply_lowest']:g} V, not {DIP_VOLTS:g} V")
+    wrong += [f"{name} {found[name]:g} V" for name in DIP_RECORDS[1:] if not found[name] > 0.9 * vdd]
+    return wrong
+
+
 def logic_model(folder):
     """notis_ctrl compiled for d_cosim in the run's own folder."""
     root = Path(__file__).resolve().parent.parent
@@ -106,12 +133,27 @@ def main():
             f".csparam state_celsius={point['celsius']}\n.csparam vref_settled={point['settled']}\n"
             ".include benches/top_state.inc",
         )
-        results = {"power-up at -40 C": result(cold), "power-up at 125 C": result(hot), "state-started": result(state)}
+
+        # SUPPLY DIP WITH THE DIE HOT
+        dipped = ngspice.run(
+            "dip_hot",
+            f"{circuit}\n{logic}\n.csparam dip_celsius={DIP_CELSIUS}\n.csparam dip_volts={DIP_VOLTS}\n"
+            ".include benches/top_dip.inc",
+        )
+        dip_wrong = dip(dipped, vdd)
+        results = {
+            "power-up at -40 C": result(cold),
+            "power-up at 125 C": result(hot),
+            "state-started": result(state),
+            f"dip to {DIP_VOLTS:g} V at {DIP_CELSIUS} C": int(not dip_wrong),
+        }
     except (ngspice.SimulationError, FunctionError, KeyError, ValueError) as error:
         print(f"top: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name}: {'right' if value else 'wrong'}")
+    for wrong in dip_wrong:
+        print(f"dip: {wrong}")
     print(f"function_ok = {min(results.values())}")
     return 0
 

@@ -167,6 +167,26 @@ write("top_wrong.log", ["logic: POWER_DOWN lowest 0 V", "result 0"])
 write("top_no_result.log", ["power-up at 125 C: SHDN 1.79964 V WARN 1.79964 V", "reference 1.11201"])
 write("top_two_results.log", ["result 1", "result 1"])
 write("top_half_result.log", ["result 0.5"])
+write("top_garbled_result.log", ["result 1x"])
+
+DIP = {"supply_lowest": 0.50003, "valid_before": 1.79981, "valid_end": 1.79979, "shdn_end": 1.79964,
+       "driver_off_lowest": 1.79942, "power_down_lowest": 1.79938}
+
+
+def dip(**changes):
+    records = DIP | changes
+    return ["dip at 112 C: supply lowest 0.50003 V, VALID 1.79981 V lowest before, 0.00012 V highest in the dip, "
+            "1.79979 V at the end"] + [f"dip {name} {value}" for name, value in records.items()]
+
+
+write("top_dip.log", dip())
+write("top_dip_driver_off.log", dip(driver_off_lowest=1.55))
+write("top_dip_shallow.log", dip(supply_lowest=0.9))
+write("top_dip_unsettled.log", dip(valid_before=0.00031))
+write("top_dip_missing.log", [line for line in dip() if not line.startswith("dip power_down_lowest")])
+write("top_dip_garbled.log", [line.replace("dip shdn_end 1.79964", "dip shdn_end 1.7q964") for line in dip()])
+write("top_dip_short.log", [line.replace("dip valid_end 1.79979", "dip valid_end") for line in dip()])
+write("top_dip_twice.log", dip() + ["dip driver_off_lowest 1.79942"])
 
 # GM/ID SWEEPS
 # wrdata columns of an exponential drain current, 1 pA at 0 V and n = 1.5

@@ -135,7 +135,7 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script with t
 
 The flags are valid 50 us after the supply ramp starts. Before that either flag may be high whatever the temperature. At the slow corner both flags rise to VDD for about 5 us during the ramp (Figure 3), and at the fast and fs corners the flags need up to 33.4 us to rise through the comparators' input filters. A host that reads WARN and SHDN directly must ignore them for the first 50 us.
 
-The control logic, notis_ctrl, does this itself. It resets its synchronisers and four-sample filters to the asserted state, so POWER_DOWN and DRIVER_OFF are asserted from reset, and its filters cannot clear until 50 clocks of its 1 MHz clock after reset release (53 clocks after rst_n rises, through its reset synchroniser). The host must not release reset before the supply ramp starts, so no output clears within the 50 us. In the whole-circuit bench, with notis_ctrl in Icarus beside the transistors at every corner, both outputs stay asserted at 45 us after a power-up at -40 C and clear by its end, and DRIVER_OFF never drops during a power-up at 125 C.
+The control logic, notis_ctrl, does this itself. It resets its synchronisers and four-sample filters to the asserted state, so POWER_DOWN and DRIVER_OFF are asserted from reset, and its filters cannot clear until 50 clocks of its 1 MHz clock after reset release (53 clocks after rst_n rises, through its reset synchroniser). The host must not release reset before the supply ramp starts, so no output clears within the 50 us. notis_ctrl also takes the macro's VALID output, and VALID low resets it as rst_n low does, with both outputs asserted at once, so that an output can first clear 53 clocks after VALID rises. In the whole-circuit bench, with notis_ctrl in Icarus beside the transistors at every corner, both outputs stay asserted at 45 us after a power-up at -40 C and clear by its end, and DRIVER_OFF never drops during a power-up at 125 C.
 
 ## Trim procedure
 

@@ -53,3 +53,4 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **d_cosim survives one analysis a run.** A second `tran` in the same ngspice run, after `option temp` and with no reset, left the logic's outputs dead ("mismatched XSPICE/co-simulator input counts: 4/0"), and after `reset` the run hung with no CPU time. The whole-circuit bench is now a command that runs each of its three transients in an ngspice run of its own, and takes the state-started run's operating point in a fourth run without the logic, whose guarded node voltages the transient holds by .ic.
 - **A flag on its way between the rails would read as unknown.** The adc_bridge gives an unknown state between its two thresholds, and a flag crosses that band at every switch and during the supply ramp. Both thresholds are at half the supply, so a flag reads 0 or 1 as a real input would.
 - **The trim search's stop never fired.** The search stops its transient once SHDN rises, through `stop when` on a node equal to SHDN times a parameter that is cleared before the bisection that follows. The node was not among the deck's saved vectors, so the condition read a missing vector at every time point and the whole sequence ran. The node is now saved.
+- **An unknown VALID released the logic.** With the usual `if (!reset_request_n)` form of the reset synchroniser, a request at x takes the else branch, so a VALID at x or z read as valid and the filters cleared. The reset test counted 1920 deasserted outputs with that form. The reset branch is now the else, so that x or z reads as reset; Yosys still maps it to flops with an asynchronous reset.
