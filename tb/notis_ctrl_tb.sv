@@ -8,7 +8,7 @@ module notis_ctrl_tb;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic valid = 1'b1;
+  logic valid = 1'b0;
   logic warn = 1'b1;
   logic shdn = 1'b1;
   logic power_down;
@@ -130,6 +130,17 @@ module notis_ctrl_tb;
     shdn  = 1'b1;
     rst_n = 1'b0;
     hold(2);
+
+    // Power-up with VALID low past the release of reset and the flags low
+    {warn, shdn} = 2'b00;
+    rst_n = 1'b1;
+    hold(60);
+    expect_outputs(1'b1, 1'b1, "outputs held while VALID is low");
+    valid = 1'b1;
+    hold(49);
+    expect_outputs(1'b1, 1'b1, "outputs held through the settling time after the first VALID");
+    hold(10);
+    expect_outputs(1'b0, 1'b0, "outputs clear after the first VALID");
 
     // Reset released with each flag high and low
     for (int levels = 0; levels < 4; levels++) begin

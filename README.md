@@ -69,7 +69,7 @@ The macro's VALID output is low while its flags cannot be trusted (unpowered, du
 | power_down | Output | Filtered warning or shutdown |
 | driver_off | Output | Filtered shutdown, held until it clears |
 
-- The testbench (tb/notis_ctrl_tb.sv) compares both outputs on every cycle with a cycle model written apart from the RTL (tb/notis_ctrl_model.sv). It runs directed sequences (reset and then VALID released with each flag high and low, a flag falling during the settling time, glitches of one to three cycles and pulses of four and five, SHDN clearing while WARN holds, both flags together, chatter at the band edges, reset asserted mid-run, VALID falling while both outputs are clear, VALID glitches low from 1 ns to 650 ns and high for up to three cycles, VALID toggling while the flags chatter) and 40,000 seeded random cycles with VALID mostly high, and counts its failures.
+- The testbench (tb/notis_ctrl_tb.sv) compares both outputs on every cycle with a cycle model written apart from the RTL (tb/notis_ctrl_model.sv). It runs directed sequences (a power-up with VALID low past the release of reset, reset and then VALID released with each flag high and low, a flag falling during the settling time, glitches of one to three cycles and pulses of four and five, SHDN clearing while WARN holds, both flags together, chatter at the band edges, reset asserted mid-run, VALID falling while both outputs are clear, VALID glitches low from 1 ns to 650 ns and high for up to three cycles, VALID toggling while the flags chatter) and 40,000 seeded random cycles with VALID mostly high, and counts its failures.
 - The reset test (tb/notis_ctrl_reset_tb.sv) holds each flag and VALID at 0, 1, x or z through reset and the synchroniser, then the flags at 0 or 1 and VALID at 1, in 256 instances, and later takes VALID from 1 to its held level mid-run. It counts every unknown on either output from the first clock after reset (logic.reset_unknowns), and every output deasserted while VALID is held at 0, x or z as a failure. tb/run_logic.sh adds these to the testbench's failures and prints the sum as logic.failures.
 - flow/run.sh takes notis_ctrl through the kit's stock OpenROAD flow on sky130hd with the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V, the faster of the two ff views) corners, then reads the routed block again at each corner on its own, with its extracted parasitics and a 5 % derate. The flag, VALID and reset inputs are asynchronous and end on synchronisers, so their wires are bounded to 20 ns instead of being timed against the clock.
 - In the whole-circuit bench the logic runs in Icarus beside the transistors through ngspice's d_cosim (tb/notis_ctrl_cosim.sv packs the ports into one input and one output vector). The clock and reset come through 1 kOhm and 10 fF with 10 ns edges, and each flag and VALID is read at half the supply. d_cosim serves one analysis a run, so the bench is a command (notis/top.py) that runs each of its transients in an ngspice run of its own. Besides the power-ups at -40 C and 125 C and the state-started run, it powers up with the die at 112 C and dips the supply to 0.5 V for 20 us with 1 us edges from 150 us. VALID must be high from 90 us, so that the settling count has run out before the dip, and DRIVER_OFF and POWER_DOWN must stay above 0.9 VDD through the whole run.
