@@ -1,4 +1,5 @@
 CORNER ?= tt
+SAMPLES ?= 0
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
 BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block
@@ -18,7 +19,7 @@ main: layout
 
 # BENCHES AT ONE CORNER
 $(BENCHES): layout
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 # LAYOUT OF THE DRAWN CORE
 layout:

@@ -194,17 +194,21 @@ Every part of the specification is built. The one open row, the drawn core's tri
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole circuit's trips at the typical corner:
+Run the main job, the whole circuit's trips at the typical corner, after drawing the core (about 3 minutes):
 
-    signoff sim signoff/notis.toml trip --corner tt --samples 0
+    make main
 
-Run the tests and the whole sign-off (this is what CI runs, after `make layout` draws the core):
+Run the tests:
+
+    make test
+
+Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
 CI took 1724 s on 8 cores on commit 2452910 and 1889 s on commit 3c7bc62, whose fourth planted fault adds a start-up run at each corner. The second is over the 30 minutes that CI aims at. The two configurations run side by side. Most of the time is the trip bench, 35 runs of three to four minutes each (five corners and 30 samples, each run four bisections over transients of the whole circuit with the extracted core), then the trim bench (30 runs) and the whole-circuit bench with its logic.
 
-`make BENCH CORNER=slow` runs one bench at one corner, and `make test` runs the pytest suite alone. `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
+`make BENCH CORNER=slow` runs one bench at one corner (`SAMPLES=30` adds the mismatch samples of its rows). `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
 
 ## Layout of the tree
 
