@@ -14,7 +14,7 @@ VSTART vdd vdd_start 0 ; current sense
 * CORE LOOP
 XCORE vdd_core 0 pg va vb vref vptat ibop notis_bgr
 XAMP vdd 0 vb va pg ibop notis_opamp
-XSTART vdd_start 0 pg vref valid notis_startup
+XSTART vdd_start 0 pg vref ibop valid notis_startup
 XLADDER vdd 0 vref 0 0 0 0 tsh tsl twh twl notis_ladder
 
 * The xhigh_po body can settle on a false operating point of thousands of volts at 125 C without these.

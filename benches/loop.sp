@@ -8,7 +8,7 @@ Rsupply vdd vddi 10
 * zero-valued shunt current probe. Keep it in step with the top cell.
 xbgr vddi 0 pg va vb vref vptat ibop notis_bgr
 xopamp vddi 0 vb va pgo ibop notis_opamp
-xstart vddi 0 pg vref valid notis_startup
+xstart vddi 0 pg vref ibop valid notis_startup
 xladder vddi 0 vref 0 0 0 0 tsh tsl twh twl notis_ladder
 xshdn vddi 0 vptat tsh tsl shdn pg valid notis_comp
 xwarn vddi 0 vptat twh twl warn pg valid notis_comp

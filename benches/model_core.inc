@@ -12,7 +12,7 @@ Rsupply vdd vddi 10
 * CORE LOOP AND LADDER AT CODE 0000
 xbgr vddi 0 pg va vb vref vptat ibop notis_bgr
 xopamp vddi 0 vb va pg ibop notis_opamp
-xstart vddi 0 pg vref valid notis_startup
+xstart vddi 0 pg vref ibop valid notis_startup
 xladder vddi 0 vref 0 0 0 0 tsh tsl twh twl notis_ladder
 
 * Guesses near the typical corner at 27 C, as in the whole circuit's benches.

@@ -3,7 +3,7 @@
 * CORE
 xbgr VDD VSS pg va vb vref vptat ibop notis_bgr
 xopamp VDD VSS vb va pg ibop notis_opamp
-xstart VDD VSS pg vref VALID notis_startup
+xstart VDD VSS pg vref ibop VALID notis_startup
 
 * THRESHOLDS
 xladder VDD VSS vref TRIM0 TRIM1 TRIM2 TRIM3 tsh tsl twh twl notis_ladder

@@ -1,4 +1,4 @@
-.subckt notis_startup VDD VSS PG VREF VALID
+.subckt notis_startup VDD VSS PG VREF IBOP VALID
 
 * VREF SENSE
 * An lvt pull-up keeps the threshold near 0.65 V down to a 1.3 V supply, so the kick
@@ -7,11 +7,15 @@
 XP KICK VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.15 uA once VREF is up
 XN KICK VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* PG PULL-DOWN
-* Limited to a few uA, so PG falls over about 2 us and the core comes up near its own
-* operating point. A 40 uA kick drove every mirror fully on and
-* VREF to 1.5 V at the slow corner.
-XPD PG KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a few uA with KICK at the supply
+* OP-AMP BIAS WHILE VREF IS LOW
+* The op-amp's bias comes from the core's own mirror, so with the core off the
+* op-amp is dead. About 0.5 uA into IBOP biases it before the core runs, and the
+* core's own VA above VB at low current then lets the op-amp pull PG down at its
+* slew rate. A pull on PG itself dragged Cc and the first stage with it and the
+* core collapsed once. The gate sits at VDD once VREF is up, so only leakage remains.
+XKBP kickb KICK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKBN kickb KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIB IBOP kickb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.5 uA, slow enough to come out of slew without overshoot at ss
 
 * SUPPLY SENSE
 * 8 of 11 units of VDD against VREF, about 1.5 V at the settled VREF. 7.9 MOhm, 0.23 uA at 1.8 V.
