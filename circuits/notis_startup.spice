@@ -1,9 +1,9 @@
 .subckt notis_startup VDD VSS PG VREF IBOP VALID
 
 * VREF SENSE
-* An lvt pull-up keeps the threshold near 0.65 V down to a 1.3 V supply, so the kick
-* starts early in the ramp and the same node says when VREF is up. It has no
-* capacitor, so the kick lets go as soon as VREF rises, before the mirrors overshoot.
+* An lvt pull-up keeps the threshold near 0.65 V down to a 1.3 V supply, so the op-amp
+* is biased early in the ramp and the same node says when VREF is up. It has no
+* capacitor, so the bias lets go as soon as VREF rises.
 XP KICK VREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; 0.15 uA once VREF is up
 XN KICK VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -61,7 +61,7 @@ XMHOLDBN holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 * When the supply falls far below the charged hold capacitor, the lvt pfet passes
 * that charge to a pull-down on VALID. With the whole supply near 0.5 V at -40 C
 * the NOR and the sense have no drive left, and VALID stayed high at the bottom.
-XDRP drop VDD hold hold sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRP drop VDD hold hold sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 2 for about 5 nA off at ff, 125 C (1 uA at l 0.35)
 XDRL drop VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so the pfet wins in a deep dip
 XMVDROP VALID drop VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
