@@ -18,6 +18,12 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **The supply sense reads a low supply only down to 1.28 V at the slow corner.** Below 1.62 V at ss and -40 C the op-amp's input pair runs out of headroom and VREF falls with VDD (VREF/VDD stays between 0.67 and 0.71 from 1.3 V to 1.62 V), so no fraction of VDD compared with VREF alone can switch inside 1.3 V to 1.55 V there. The 8/11 divider acts at 1.485 V falling and reads a good supply again below 1.283 V in a slow sweep (below 1.144 V at tt). A dip to 1.3 V is still caught because the kick node acts first.
 - **A hold of 0.65 pF released VALID 9 us after a dip.** With the die at 112 C the comparator's filter capacitors, held across VPTAT and the taps, charge through the ladder, and TSH was still 9 mV above its settled value at the release, so SHDN dropped for 11 us. At 0.97 pF SHDN still fell for 0.1 us at the release, and at 1.25 pF the slow corner released at 51.8 us, which put flags_valid at 52 us. The hold capacitor is now 1.1 pF (released 14.5 us after the supply returns at tt, 112 C, and at 49.0 us at the slow corner), which leaves little margin either way.
 - **The comparators' inputs are still 1.2 mV to 7.5 mV from their final difference at the release.** While not valid, each filter capacitor of 2.7 pF sits between VPTAT (193 kOhm string) and its tap (about 0.54 MOhm of ladder), so the start-up's swing of VPTAT drags the taps, and the link settles with a time constant near 4.5 us. At the release the taps jump to their own values, and the comparator carries the dragged difference in its filter. This is not closed.
+- **A pull on PG always dragged the op-amp's first stage.** The start-up now sends about 0.5 uA into IBOP while VREF is below the sense inverter's threshold, so the op-amp is biased before the core runs, and VA above VB at low current lets the op-amp itself pull PG down at its own slew rate. The collapse is gone and the reference settles within 1 % by 19.4 us at the slow corner (33.6 us before), which brings VALID's release there to 40.4 us with the same hold. A larger current (w 1, l 8) overshot to 1.33 V at the slow corner, because the loop left slew too late, and adding a current into VA (the op-amp's INN) during the kick overshot to 1.49 V.
+- **The reference still overshoots at tt, fast and fs (1.35 V to 1.46 V at 1.62 V).** At those corners the core conducts from a supply of about 0.8 V. VA is above VB while the current is low, so the first stage keeps M6 on and holds PG near 0.42 V, while the 10 us ramp raises VDD by 0.16 V/us. Tracking the ramp needs about 1.8 uA of first-stage current through Cc, which the op-amp does not have while it is pulled the other way, so the mirrors' gate drive grows with the ramp and the core ignites faster than the loop can follow. This is not closed.
+- **A stronger op-amp bias released by a timer oscillated.** Up to a few uA into IBOP, faded out by a PG mirror charging a small capacitor, gave a relaxation oscillation of VREF between 0.84 V and 1.40 V (5 us to 7 us period) whenever the timer was reset by KICK or by the supply sense. The supply sense reads a low supply whenever VREF is above 8/11 of VDD (1.18 V at 1.62 V), and the end of the extra bias dropped VREF below the kick threshold. Without any reset the fast corner still peaked at 1.36 V to 1.45 V, because the stronger op-amp also pulled PG down faster during the ramp.
+- **A pull-up on PG could not hold the core off during the ramp.** A pfet driven from a copy of VDD delayed by 2.2 MOhm and 2 pF was to keep PG at VDD while the supply rose. With the op-amp unbiased its first-stage output floats near 0.5 V and keeps M6 on, and lifting PG lifts that node through Cc, so even a fully driven pull-up (w 1, l 0.5) left PG at 0.45 V to 0.56 V and VREF peaked at 1.49 V at the fast corner. Clamping IBOP during the ramp changed nothing, for the same reason.
+- **A current into VB during the ramp moved the overshoot elsewhere.** About 2 uA into VB while VDD is rising makes the biased op-amp itself hold PG at VDD, and the fast and fs corners then peaked at 1.18 V and 1.17 V. VB carries about 20 pF of input-pair gate, so it stays high after the current stops, and at fs the core started only at 32 us (settled at 36 us). At tt the core still overshot to 1.32 V to 1.34 V once the op-amp slewed PG down after the ramp, and ending the extra IBOP current at the kick release made it worse, because pbias rises, M7 weakens, and Cc holds M6 on. A weaker VB current (l 8) left 1.35 V at the fast corner, and a small current into VA after the ramp to restart fs raised tt to 1.38 V to 1.42 V. The start-up keeps the plain IBOP bias.
+- **VALID stayed high at the bottom of a 0.5 V dip at -40 C** (19 us of the 20 us). With the whole supply that low neither the hold capacitor nor the NOR's inputs are driven, and VALID kept the charge it had. The hold capacitor, still charged near its old level, now drives a pull-down on VALID through an lvt pfet whose gate is on VDD, so VALID falls as soon as the supply drops well below it. The pfet is l 2, because l 0.35 leaked 1 uA from the hold capacitor at the fast corner, 125 C, which would have held VALID low there.
 
 ## Op-amp
 
