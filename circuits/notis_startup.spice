@@ -62,7 +62,7 @@ XMHOLDBN holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122
 * that charge to a pull-down on VALID. With the whole supply near 0.5 V at -40 C
 * the NOR and the sense have no drive left, and VALID stayed high at the bottom.
 XDRP drop VDD hold hold sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 2 for about 5 nA off at ff, 125 C (1 uA at l 0.35)
-XDRL drop VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak, so the pfet wins in a deep dip
+XDRL drop VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, so the pfet wins in a dip to 0.9 V at -40 C
 XMVDROP VALID drop VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VALID, THE NOR OF HOLDB, LOW AND KICK
