@@ -24,6 +24,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **A pull-up on PG could not hold the core off during the ramp.** A pfet driven from a copy of VDD delayed by 2.2 MOhm and 2 pF was to keep PG at VDD while the supply rose. With the op-amp unbiased its first-stage output floats near 0.5 V and keeps M6 on, and lifting PG lifts that node through Cc, so even a fully driven pull-up (w 1, l 0.5) left PG at 0.45 V to 0.56 V and VREF peaked at 1.49 V at the fast corner. Clamping IBOP during the ramp changed nothing, for the same reason.
 - **A current into VB during the ramp moved the overshoot elsewhere.** About 2 uA into VB while VDD is rising makes the biased op-amp itself hold PG at VDD, and the fast and fs corners then peaked at 1.18 V and 1.17 V. VB carries about 20 pF of input-pair gate, so it stays high after the current stops, and at fs the core started only at 32 us (settled at 36 us). At tt the core still overshot to 1.32 V to 1.34 V once the op-amp slewed PG down after the ramp, and ending the extra IBOP current at the kick release made it worse, because pbias rises, M7 weakens, and Cc holds M6 on. A weaker VB current (l 8) left 1.35 V at the fast corner, and a small current into VA after the ramp to restart fs raised tt to 1.38 V to 1.42 V. The start-up keeps the plain IBOP bias.
 - **VALID stayed high at the bottom of a 0.5 V dip at -40 C** (19 us of the 20 us). With the whole supply that low neither the hold capacitor nor the NOR's inputs are driven, and VALID kept the charge it had. The hold capacitor, still charged near its old level, now drives a pull-down on VALID through an lvt pfet whose gate is on VDD, so VALID falls as soon as the supply drops well below it. The pfet is l 2, because l 0.35 leaked 1 uA from the hold capacitor at the fast corner, 125 C, which would have held VALID low there.
+- **The collapse detector does not act in a dip to 0.9 V at -40 C.** There the hold capacitor sits only 0.5 V to 0.7 V above the supply, which does not turn on the lvt pfet at ss, and even a pfet four times wider left VALID high for 2.0 us at the bottom at the slow corner (0.39 us at tt, 0.1 us at fs), until KICK rises. A discharge of w 0.42, l 4 on the detector's output also overrode the pfet there; the discharge is now w 0.5, l 20. This is not closed.
 
 ## Op-amp
 
