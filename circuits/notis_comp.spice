@@ -16,9 +16,9 @@ XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 
 * capacitor draws no charge from VREF or VPTAT at power-up. Filters to VSS on each input
 * drew that charge through the ladder and VREF still moved 0.26 % at 150 us. A longer
 * filter holds the flags back after power-up at the hot crossings.
-XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350 ; 2.6 MOhm
-XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=350
-XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=30 l=45 ; 2.7 pF
+XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100 ; 15.6 MOhm
+XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100
+XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
 
 * MIRROR LOAD
 XMLOADD left left VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low gm against the pair
@@ -61,10 +61,10 @@ XMVALIDN valid_buf validb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 * While not valid each filter resistor is shorted, so the capacitor follows the inputs'
 * difference within about 0.5 us and draws no charge through 2.6 MOhm afterwards. Once
 * open, the switches carry only their junction leakage, fA at 125 C against 2.6 MOhm.
-XSWINN IN validb in_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSWINP IN valid_buf in_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSWREFN ref validb ref_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSWREFP ref valid_buf ref_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWINN IN validb in_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWINP IN valid_buf in_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWREFN ref validb ref_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSWREFP ref valid_buf ref_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RELEASE DELAY
 * The force lifts about 0.5 us after the filter switches open, so the comparator decides
