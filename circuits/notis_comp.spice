@@ -17,8 +17,8 @@ XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 
 * drew that charge through the ladder and VREF still moved 0.26 % at 150 us. A longer
 * filter holds the flags back after power-up at the hot crossings. The capacitor is small
 * and the resistors long because the held capacitor loads the taps (see FILTER HOLD).
-XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100 ; 15.6 MOhm
-XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=2100
+XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1225 ; 9.1 MOhm
+XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1225
 XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
 
 * MIRROR LOAD
@@ -63,8 +63,9 @@ XMVALIDN valid_buf validb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122
 * difference and draws no charge through the resistors afterwards. Held, it sits between
 * VPTAT and the tap, and the charge it takes in the start-up's swing leaves the tap
 * through the ladder over several microseconds. At 2.7 pF the taps were still up to
-* 7.5 mV off at the release, so the capacitor is 0.45 pF and each resistor six times
-* longer. Minimum-length switches keep the step that their channel charge puts on VPTAT
+* 7.5 mV off at the release, so the capacitor is 0.45 pF. The pair's gates add about
+* 0.44 pF across the filter, so 9.1 MOhm keeps the time constant of 2.7 pF and 2.6 MOhm.
+* Minimum-length switches keep the step that their channel charge puts on VPTAT
 * and the taps as they open under 0.6 mV. Once open, they carry only junction leakage.
 XSWINN IN validb in_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSWINP IN valid_buf in_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
