@@ -19,7 +19,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **A hold of 0.65 pF released VALID 9 us after a dip.** With the die at 112 C the comparator's filter capacitors, held across VPTAT and the taps, charge through the ladder, and TSH was still 9 mV above its settled value at the release, so SHDN dropped for 11 us. At 0.97 pF SHDN still fell for 0.1 us at the release, and at 1.25 pF the slow corner released at 51.8 us, which put flags_valid at 52 us. The hold capacitor is now 1.1 pF (released 14.5 us after the supply returns at tt, 112 C, and at 49.0 us at the slow corner), which leaves little margin either way.
 - **The comparators' inputs were still 1.2 mV to 7.5 mV from their final difference at the release.** While not valid, each filter capacitor of 2.7 pF sits between VPTAT (193 kOhm string) and its tap (about 0.54 MOhm of ladder), so the start-up's swing of VPTAT drags the taps, and the link settles with a time constant near 4.5 us. At the release the taps jump to their own values, and the comparator carries the dragged difference in its filter. With the capacitor taken out, VPTAT less TSH was within 0.12 mV of its final value 20 us into the start-up at fast and 0.23 mV at fs, so the drag was the cause and the core's own settling was not. At 0.9 pF the held difference at fs was still 0.54 mV off. The capacitor is now 0.45 pF.
 - **Filter resistors scaled with the capacitor made the filter 1.7 times slower.** At 0.45 pF and 15.6 MOhm a step across the band resolved in 96 us at tt against 56 us before, because the input pair's gates add about 0.44 pF across the filter, which no longer scales. The resistors are 9.1 MOhm.
-- **Hold switches of l 0.5 put a 2 mV step on VPTAT as they opened.** The channel charge of the two comparators' NMOS switches lands on VPTAT and the taps at the very edge of VALID, where the start-up bench reads the taps, and at fs it read 0.87 mV with the 0.9 pF filter while the held difference was 0.54 mV. Minimum-length switches cut the step to 0.6 mV for about 20 ns.
+- **Hold switches of l 0.5 put a 2 mV step on VPTAT as they opened.** The channel charge of the two comparators' NMOS switches lands on VPTAT and the taps at the very edge of VALID, where the start-up bench reads the taps, and at fs it read 0.87 mV with the 0.9 pF filter while the held difference was 0.54 mV. Minimum-length switches cut the step to 0.6 mV for about 20 ns. At the slow corner, where VPTAT is too low for the PMOS switches to cancel any of it, the bench still reads 0.46 mV at the edge while the held difference is 0.02 mV.
 - **A smaller held filter releases VALID later at the slow corner.** The held capacitors also speed the core's last recovery at ss, -40 C, and the release there moved from 48.97 us at 2.7 pF to 49.64 us at 0.9 pF, 49.92 us at 0.6 pF, 50.08 us at 0.45 pF and 50.17 us at 0.3 pF. This is not closed.
 
 ## Op-amp
