@@ -25,6 +25,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **A current into VB during the ramp moved the overshoot elsewhere.** About 2 uA into VB while VDD is rising makes the biased op-amp itself hold PG at VDD, and the fast and fs corners then peaked at 1.18 V and 1.17 V. VB carries about 20 pF of input-pair gate, so it stays high after the current stops, and at fs the core started only at 32 us (settled at 36 us). At tt the core still overshot to 1.32 V to 1.34 V once the op-amp slewed PG down after the ramp, and ending the extra IBOP current at the kick release made it worse, because pbias rises, M7 weakens, and Cc holds M6 on. A weaker VB current (l 8) left 1.35 V at the fast corner, and a small current into VA after the ramp to restart fs raised tt to 1.38 V to 1.42 V. The start-up keeps the plain IBOP bias.
 - **VALID stayed high at the bottom of a 0.5 V dip at -40 C** (19 us of the 20 us). With the whole supply that low neither the hold capacitor nor the NOR's inputs are driven, and VALID kept the charge it had. The hold capacitor, still charged near its old level, now drives a pull-down on VALID through an lvt pfet whose gate is on VDD, so VALID falls as soon as the supply drops well below it. The pfet is l 2, because l 0.35 leaked 1 uA from the hold capacitor at the fast corner, 125 C, which would have held VALID low there.
 - **The collapse detector does not act in a dip to 0.9 V at -40 C.** There the hold capacitor sits only 0.5 V to 0.7 V above the supply, which does not turn on the lvt pfet at ss, and even a pfet four times wider left VALID high for 2.0 us at the bottom at the slow corner (0.39 us at tt, 0.1 us at fs), until KICK rises. A discharge of w 0.42, l 4 on the detector's output also overrode the pfet there; the discharge is now w 0.5, l 20. This is not closed.
+- **The comparators' inputs were still 1.2 mV to 7.5 mV from their final difference at the release.** While not valid, each filter capacitor of 2.7 pF sits between VPTAT (193 kOhm string) and its tap (about 0.54 MOhm of ladder), so the start-up's swing of VPTAT drags the taps, and the link settles with a time constant near 4.5 us. At the release the taps jump to their own values, and the comparator carries the dragged difference in its filter. With the capacitor taken out, VPTAT less TSH was within 0.12 mV of its final value 20 us into the start-up at fast and 0.23 mV at fs, so the drag was the cause and the core's own settling was not. At 0.9 pF the held difference at fs was still 0.54 mV off. The capacitor is now 0.45 pF.
+- **Filter resistors scaled with the capacitor made the filter 1.7 times slower.** At 0.45 pF and 15.6 MOhm a step across the band resolved in 96 us at tt against 56 us before, because the input pair's gates add about 0.44 pF across the filter, which no longer scales. The resistors are 9.1 MOhm.
+- **Hold switches of l 0.5 put a 2 mV step on VPTAT as they opened.** The channel charge of the two comparators' NMOS switches lands on VPTAT and the taps at the very edge of VALID, where the start-up bench reads the taps, and at fs it read 0.87 mV with the 0.9 pF filter while the held difference was 0.54 mV. Minimum-length switches cut the step to 0.6 mV for about 20 ns. At the slow corner, where VPTAT is too low for the PMOS switches to cancel any of it, the bench still reads 0.46 mV at the edge while the held difference is 0.02 mV.
+- **A smaller held filter releases VALID later at the slow corner.** The held capacitors also speed the core's last recovery at ss, -40 C, and the release there moved from 48.97 us at 2.7 pF to 49.64 us at 0.9 pF, 49.92 us at 0.6 pF, 50.08 us at 0.45 pF and 50.17 us at 0.3 pF. This is not closed.
 
 ## Op-amp
 
