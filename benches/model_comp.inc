@@ -26,7 +26,7 @@ Vunit unit 0 0.01
 Vfilter unit filter_end 0
 Vcore_unit unit core_end 0
 Vshort_unit unit short_end 0
-xfilter filter_end 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=350
+xfilter filter_end 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=1225
 xcore_unit core_end 0 0 sky130_fd_pr__res_xhigh_po w=5.73 l=60.9
 xshort_unit short_end 0 0 sky130_fd_pr__res_xhigh_po w=1.41 l=6.0
 

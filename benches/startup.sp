@@ -112,8 +112,12 @@ if (release = 0) or (valid_end = 0)
 end
 
 * reference and the comparators' inputs at the release, against the end of the run
+* Read on the last point before VALID crosses half the supply. The hold switches put a
+* step of tens of ns on VPTAT and the taps as they open, which the filter, open by then,
+* keeps from the comparator.
 let vref_peak = vecmax(vref)
-let at_release = time eq release
+let last_held = vecmax(time[0,points - 2] * (valid_rise gt 0))
+let at_release = time eq last_held
 let vref_release = vecmax(vref * at_release)
 let release_error_pct = 100 * (vref_release - $vref_settled) / $vref_settled
 let shdn_margin = v(xdut.vptat) - v(xdut.tsh)

@@ -325,7 +325,7 @@ def predicted_sigma(blocks, spreads, flag="shdn", edge="rise"):
 # NOISE AND CHATTER
 # The kit's res_xhigh_po is nearly silent in .noise (its behavioural body makes none), so
 # 4kTR of the resistors in series with the comparator's inputs is added by hand: the
-# 2.6 MOhm filter resistor in each input, the PTAT string behind VPTAT and the ladder behind
+# 9.1 MOhm filter resistor in each input, the PTAT string behind VPTAT and the ladder behind
 # the tap. A noise voltage in series with either input sees the same gain as the input
 # itself, so it is weighted by the gain that .noise gives (output over input density).
 
