@@ -1,6 +1,6 @@
 # NOTIS over-temperature monitor
 
-NOTIS is an over-temperature monitor hard macro for a SKY130 (sky130A) microcontroller. It raises WARN at 80 C and SHDN at 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. A bandgap core makes a PTAT voltage and a reference, a resistor ladder divides the reference into two pairs of thresholds, and two continuous-time comparators hold the PTAT voltage against them. Each comparator's output selects its own lower tap once it trips, which gives the hysteresis. Four static trim pins move the shutdown taps in steps of 1.4 C. A small block of logic, notis_ctrl, deglitches both flags on a 1 MHz clock for the host and drives its POWER_DOWN and DRIVER_OFF controls.
+NOTIS is an over-temperature monitor hard macro for a SKY130 (sky130A) microcontroller. It raises WARN at 80 C and SHDN at 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. A bandgap core makes a PTAT voltage and a reference, a resistor ladder divides the reference into two pairs of thresholds, and two continuous-time comparators hold the PTAT voltage against them. Each comparator's output selects its own lower tap once it trips, which gives the hysteresis. Four static trim pins move the shutdown taps in steps of 1.4 C. A third output, VALID, is high only while the flags can be trusted, and while it is low both flags are forced high. A small block of logic, notis_ctrl, deglitches both flags on a 1 MHz clock for the host and drives its POWER_DOWN and DRIVER_OFF controls.
 
 The technique follows the over-temperature detector of the integrated class-D power amplifier for inductive powering of medical implants (Section II.D, Fig. 17 and 18), which ran from 5 V with a PTAT slope near 4 mV/C. At 1.8 V the PTAT slope is 1.6 mV/C, every input pair is a low-threshold PMOS, and the hysteresis step is two ladder units (9 mV, 5.5 C).
 
@@ -12,31 +12,30 @@ The datasheet, with the pins, the electrical characteristics, the typical curves
  VDD ──┬──────────────────┬────────────────────┬───────────────────────────┐
        │                  │                    │                           │
   notis_startup      notis_bgr ◄──── PG ──── notis_opamp                   │
-  (pulls PG low      M1..M5 on PG           (two-stage Miller,             │
+  (biases the op-amp M1..M5 on PG           (two-stage Miller,             │
    while VREF is     Q1, 8 x Q2, Q3          lvt input pair,               │
-   low)              R1, R2, Rs (one unit)   INP = VB, INN = VA)           │
-       ▲                  │  VA, VB ──────────►  IB ◄── IBOP               │
-       └──── VREF ────────┤                                                │
-                          ├── VREF ──► notis_ladder ── TSH TSL TWH TWL     │
-                          │            ▲ TRIM3..0      │   │   │   │       │
-                          └── VPTAT ─┐                 │   │   │   │       │
-                                     ├─► notis_comp (SHDN) ◄─┴───┘   │     │
-                                     └─► notis_comp (WARN) ◄─────────┴─────┘
+   low; VALID)       R1, R2, Rs (one unit)   INP = VB, INN = VA)           │
+    ▲   │   └──► IBOP ◄───┤  VA, VB ──────────►  IB ◄── IBOP               │
+    └───┼─ VREF ──────────┤                                                │
+        │                 ├── VREF ──► notis_ladder ── TSH TSL TWH TWL     │
+      VALID               │            ▲ TRIM3..0      │   │   │   │       │
+        │                 └── VPTAT ─┐                 │   │   │   │       │
+        ├──────────────────────────► ├─► notis_comp (SHDN) ◄─┴───┘   │     │
+        └──────────────────────────► └─► notis_comp (WARN) ◄─────────┴─────┘
 ```
-
 | Cell | Ports | Content |
 |---|---|---|
-| notis | VDD VSS WARN SHDN TRIM0 TRIM1 TRIM2 TRIM3 | Top level, schematic, with estimated wire loads between blocks |
+| notis | VDD VSS WARN SHDN VALID TRIM0 TRIM1 TRIM2 TRIM3 | Top level, schematic, with estimated wire loads between blocks |
 | notis_bgr | VDD VSS PG VA VB VREF VPTAT IBOP | pnp_05v5 core at 1:8 (Q2 as eight instances), pfet_01v8 mirrors, R1, R2 and the PTAT string Rs from one res_xhigh_po unit. Drawn |
 | notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 11 pF MIM compensation. Drawn |
-| notis_startup | VDD VSS PG VREF | Pulls PG low while VREF is below about 0.56 V and releases it slowly, so it fires once |
+| notis_startup | VDD VSS PG VREF IBOP VALID | Sends about 0.5 uA into the op-amp's bias while VREF is below about 0.65 V, so the op-amp pulls PG down itself. Decides VALID from a supply sense, the start-up's release and a hold |
 | notis_ladder | VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TSH TSL TWH TWL | res_xhigh_po ladder with four taps and a trim selector on the shutdown taps. Drawn |
-| notis_comp | VDD VSS IN REFH REFL OUT BIASP | pfet_01v8_lvt pair with its body at VDD, a 13 us low-pass on the difference of its inputs, gain stage, inverter output, tap select driven from OUT |
-| notis_ctrl | clk rst_n warn shdn power_down driver_off | SystemVerilog on the host's 1 MHz clock: synchronisers, four-sample filters, POWER_DOWN and DRIVER_OFF (rtl/notis_ctrl.sv) |
+| notis_comp | VDD VSS IN REFH REFL OUT BIASP VALID | pfet_01v8_lvt pair with its body at VDD, a 13 us low-pass on the difference of its inputs, gain stage, decision node with the tap select, output forced high while VALID is low |
+| notis_ctrl | clk rst_n valid warn shdn power_down driver_off | SystemVerilog on the host's 1 MHz clock: synchronisers, four-sample filters, POWER_DOWN and DRIVER_OFF (rtl/notis_ctrl.sv) |
 
 The PTAT string sits in notis_bgr rather than in notis_ladder, so that R1, R2 and Rs are drawn from one identical unit in one array. The trip depends on Rs/R1 and R2/R1, not on the string's match to the ladder.
 
-Each comparator low-passes the difference of its two inputs (a 2.6 MOhm resistor in each and 2.7 pF across the gates). A 20 mV supply step with 100 ns edges moves VPTAT against the taps by up to 50 mV for about 2 us while the core's loop recovers, and a flag held at mid-band of its 9 mV hysteresis would otherwise follow it. The filter carries no DC current, so it moves no trip.
+Each comparator low-passes the difference of its two inputs (a 9.1 MOhm resistor in each, and 0.45 pF with the pair's gates across the filtered nodes). A 20 mV supply step with 100 ns edges moves VPTAT against the taps by up to 50 mV for about 2 us while the core's loop recovers, and a flag held at mid-band of its 9 mV hysteresis would otherwise follow it. The filter carries no DC current, so it moves no trip.
 
 ## Trim
 

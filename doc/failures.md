@@ -29,6 +29,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Filter resistors scaled with the capacitor made the filter 1.7 times slower.** At 0.45 pF and 15.6 MOhm a step across the band resolved in 96 us at tt against 56 us before, because the input pair's gates add about 0.44 pF across the filter, which no longer scales. The resistors are 9.1 MOhm.
 - **Hold switches of l 0.5 put a 2 mV step on VPTAT as they opened.** The channel charge of the two comparators' NMOS switches lands on VPTAT and the taps at the very edge of VALID, where the start-up bench reads the taps, and at fs it read 0.87 mV with the 0.9 pF filter while the held difference was 0.54 mV. Minimum-length switches cut the step to 0.6 mV for about 20 ns. At the slow corner, where VPTAT is too low for the PMOS switches to cancel any of it, the bench still reads 0.46 mV at the edge while the held difference is 0.02 mV.
 - **A smaller held filter releases VALID later at the slow corner.** The held capacitors also speed the core's last recovery at ss, -40 C, and the release there moved from 48.97 us at 2.7 pF to 49.64 us at 0.9 pF, 49.92 us at 0.6 pF, 50.08 us at 0.45 pF and 50.17 us at 0.3 pF. This is not closed.
+- **SHDN drops for about 0.15 us on the falling edge of a fast dip at fast and fs.** With the die at 112 C and a 1 us fall from 1.62 V to 0.9 V, the core collapses and SHDN falls at a supply near 1.23 V, one time point before VALID, which falls only once VREF is below the kick's threshold. A compensated divider (0.13 pF from VDD to the sense node and 0.04 pF to VSS) made the sense follow the edge, but VREF falls with the supply below about 1.5 V, so the sense still read a good supply and VALID fell at the same time. The capacitors were taken out, and the row stays open.
 
 ## Op-amp
 
