@@ -73,7 +73,7 @@ XSWREFN ref validb ref_filtered VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 XSWREFP ref valid_buf ref_filtered VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * RELEASE DELAY
-* The force lifts about 0.5 us after the filter switches open, so the comparator decides
+* The force lifts 0.1 us to 0.2 us after the filter switches open, so the comparator decides
 * from its held inputs before the pin follows it. A falling VALID forces at once.
 XMRELP release validb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up, slow rise
 XMRELN release validb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -289,7 +289,65 @@ and the next steps of the plan were read against the circuit as built.
        cycle model, and its reset test holds VALID at 0, 1, x and z, counting every unknown
        output and every output deasserted while VALID is not 1. The planted fault with VALID
        ignored fails the logic row. ``top`` dips the supply to 0.5 V for 20 us with the die
-       at 112 C, and DRIVER_OFF must stay above 0.9 VDD throughout.
+       at 112 C, and DRIVER_OFF must stay above 0.9 VDD throughout. The dips at -40 C run
+       in ``dip`` without the logic.
+   * - R27
+     - A hot die powers up with its flag late. At tt with the die at 112 C, SHDN was valid
+       52.4 us after the ramp started (69 us at ss, 1.62 V, 125 C), because the 13 us input
+       filter first had to unwind the start-up's transient.
+     - A hot die's flag missing for up to 70 us
+     - Both flags are forced high at the pin while VALID is low, and the comparators'
+       filters are held at their inputs' difference meanwhile (R30).
+     - ``powerup_hot`` and ``powerup_cold``: power-ups with the die at 109, 84, 97.5 and
+       72 C at every corner, each flag above its trip at least 0.9 VDD from the end of the
+       ramp, each flag below its trip right within 50 us. The planted fault with the filter
+       switches left open fails the hot row.
+   * - R28
+     - A 20 us dip of the supply to 1.3 V with the die at 112 C let SHDN fall, and it came
+       back 48 us after the supply did, so notis_ctrl would release DRIVER_OFF while hot.
+     - A thermal shutdown that releases the driver while hot
+     - VALID, the forced flags and VALID as a reset of notis_ctrl (R30 to R32).
+     - ``dip``: dips to 1.3, 0.9 and 0.5 V at 112 C and -40 C at every corner, with SHDN
+       above half the supply while the supply is above 1.2 V, VALID low at the bottom and
+       the flags right within 50 us of the return. ``top`` with the logic (R32). Open at
+       fast and fs, where SHDN drops for about 0.15 us on a falling edge before VALID
+       falls, and at the bottom of the deep dips at -40 C (signoff/pending).
+   * - R30
+     - Forcing the output alone leaves the filter charged from the start-up, and forcing it
+       before the tap select would select the lower tap, so the trim would lose 5.5 C of
+       reach.
+     - Breaks the fail-safe goals and the trim reach
+     - The pin is the NAND of the decision's inverse and a delayed VALID, after the tap
+       select. While VALID is low a switch pair shorts each filter resistor. The held
+       capacitor loaded the taps for several us (R36), so the filter is now 0.45 pF and
+       9.1 MOhm, with the same time constant once the pair's gates are counted.
+     - ``powerup_hot``, ``dip`` and ``trim`` unchanged; ``supply_step`` at every corner.
+   * - R31
+     - A level on VREF has nothing to be judged against, and VREF overshoots at slow.
+     - Flags held high for good, or released during the overshoot
+     - VALID is decided by time. A supply sense (8/11 of VDD against VREF), the start-up's
+       release and a hold of a PG-mirrored 40 nA into 1.1 pF (about 18 us at tt) must all
+       agree, and losing either of the first two empties the hold at once.
+     - ``startup`` prints VALID's release and VREF at the release at every corner, with rows
+       of the project's own on the release (at most 45 us) and on VREF there (within 2 %).
+   * - R35
+     - At slow VREF overshot to 1.5 V, fell back to 0.35 V and settled within 1 % only at
+       37.8 us.
+     - Risks flags_valid at slow once VALID exists
+     - The start-up no longer pulls PG. It sends about 0.5 uA into the op-amp's bias while
+       VREF is low, so the op-amp pulls PG down itself and the core rises once. VREF
+       settles in 13 us to 22 us at every corner. It still peaks at 1.34 V to 1.46 V at tt,
+       fast and fs, where the core starts during the ramp (signoff/pending).
+     - ``startup`` at every corner, with rows of the project's own on the peak (1.2 V) and
+       on the settling (25 us); ``loop`` at every corner.
+   * - R36
+     - The comparators' inputs settled long after VREF, because the filters charged
+       through their resistors out of VPTAT and the taps.
+     - Breaks the fail-safe goals even with the filters cleared at release
+     - Held filters (R30). At 2.7 pF the held capacitor still loaded the taps, by up to
+       7.5 mV at the release at fs, hence the smaller capacitor.
+     - ``startup`` prints VPTAT less each upper tap on the last point before the release,
+       against its value at 150 us, with a row of the project's own at 0.5 mV.
 
 Changes since the plan
 ----------------------
@@ -304,8 +362,10 @@ its own by readers outside the design:
 - Each comparator has two long-channel inverters between its gain stage and its output
   inverter, so that the trip search cannot end a step with OUT between the rails.
 - The comparator's input pair has its body at VDD, not at its tail (R16).
-- Each comparator filters the difference of its inputs with a 13 us low-pass (R20).
-- The start-up releases PG slowly, through a weak sense pull-down into 0.5 pF (R24).
+- Each comparator filters the difference of its inputs with a 13 us low-pass (R20), now
+  0.45 pF and 9.1 MOhm, held at its inputs' difference while VALID is low (R30, R36).
+- The start-up biases the op-amp through IBOP while VREF is low instead of pulling PG,
+  and decides VALID (R31, R35). The PG pull-down with its slow release (R24) is gone.
 - Every bench that starts a transient from an operating point also holds the core's nodes
   there by .ic.
 - The whole-circuit bench is a command that runs each transient in an ngspice run of its

@@ -51,6 +51,22 @@ The step is 1.39 C at both ends (`make trim-codes`, run once outside CI on commi
 
 The one-point trim approaches the rising trip from below, because SHDN has hysteresis. The die is held at 105 C plus half a step (105.7 C) with code +7 written and SHDN low. The code is then stepped down one code at a time, every pin changing in one write with 100 ns edges, and each code is held for 100 us so that the taps settle through the comparator's input filter. The first code at which SHDN rises is kept, which puts the trimmed rising trip within half a step of 105 C. The trim bench (`python3 -m notis.trim`, a command bench) does this on each of 30 mismatch samples at tt in one transient that carries the comparator's state, stopping once SHDN rises, then bisects that sample's trimmed rising trip on the same netlist and mismatch draw.
 
+## VALID and fail-safe flags
+
+A flag that cannot be trusted reads asserted, and VALID says when the flags can be trusted. notis_startup decides it by time rather than by level, because VREF alone has nothing to be judged against. VALID rises once three conditions have held together for a while:
+
+- The supply sense reads a good supply: 8/11 of VDD, from a 7.9 MOhm divider, above VREF. It acts near 1.49 V falling at tt and slow, so never inside the operating range.
+- The start-up has let go: VREF is above the threshold of the start-up's sense inverter, about 0.65 V.
+- A hold has run out: a PG-mirrored current of about 40 nA charges 1.1 pF to the threshold of an inverter, about 18 us at tt. Losing either of the first two conditions empties it at once.
+
+VALID is the NOR of the three, and a fourth pull-down acts when the supply collapses far below the charge on the hold capacitor. VALID is a CMOS output, low when the macro is unpowered.
+
+While VALID is low, each comparator's pin is forced high. The force acts after the tap select, so the comparator's own decision still chooses its tap and the trim keeps its reach. A switch pair across each of the two filter resistors holds the filter at the present difference of its inputs, so that at the release the comparator decides from its inputs and not from the start-up's transient. The force lifts 0.1 us to 0.2 us after the switches open, and a falling VALID forces the pins at once. notis_ctrl takes VALID low as a reset (see Control logic).
+
+With the die at least 3 C above a flag's rising trip, that flag is high from the end of a 10 us supply ramp on. With the die at least 3 C below a falling trip, the flag is right within 50 us of the start of the ramp. In a supply dip the flags are forced high once VALID falls, and are right within 50 us of the supply's return. Inside a hysteresis band a power-up may leave a flag high, which is the safe side.
+
+The start-up no longer pulls PG. While VREF is low it sends about 0.5 uA into the op-amp's bias (IBOP), so the op-amp is biased before the core runs and pulls PG down at its own slew rate, and the core rises once instead of collapsing and starting again.
+
 ## Control logic
 
 notis_ctrl runs on the host's 1 MHz clock. Each flag passes a two-flop synchroniser and a filter that changes state only after four equal samples that differ from it. POWER_DOWN follows the filtered warning or shutdown, and DRIVER_OFF follows the filtered shutdown, so it is set by SHDN and held until SHDN has cleared. Reset (rst_n, asserted low) sets the synchronisers and filters to the asserted state, and the outputs come from the filter state alone, so both outputs are asserted from reset until four clean samples say otherwise.
