@@ -53,7 +53,7 @@ setplot $powerup
 * waveforms for the datasheet
 set wr_singlescale
 set wr_vecnames
-wrdata startup.data v(vddi) v(xdut.vref) v(shdn) v(warn)
+wrdata startup.data v(vddi) v(xdut.vref) v(shdn) v(warn) v(valid)
 
 * states that the temperature requires, outside every allowed trip band
 let celsius = v(die_temp)[0]

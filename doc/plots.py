@@ -107,6 +107,7 @@ def plot_startup_slow(runs):
 
     lower.plot(micro, table["v(shdn)"], color=SHUTDOWN, label="SHDN")
     lower.plot(micro, table["v(warn)"], color=WARNING, linestyle="--", label="WARN")
+    lower.plot(micro, table["v(valid)"], color="tab:green", linestyle=":", label="VALID")
     lower.axvline(figures["flags_valid_us"], color="black", linestyle=":", linewidth=0.8)
     lower.annotate(f"valid at {figures['flags_valid_us']:.1f} us", (figures["flags_valid_us"], 1.0),
                    xytext=(4, 0), textcoords="offset points", fontsize=8)
