@@ -2,15 +2,15 @@
 
 NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 25.7 uA at 1.8 V and 27 C (tt).
 
-A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfet_01v8 mirrors, and a two-stage Miller op-amp closes the loop through the mirror gate (PG). The core current is PTAT. A mirrored copy of it through a string of the core's own resistor unit gives VPTAT, which rises by 1.60 mV/C, and a third branch through R2 and Q3 gives a reference VREF near 1.11 V. A start-up cell pulls PG low while VREF is below about 0.56 V. A res_xhigh_po ladder divides VREF into four taps, TSH and TSL for shutdown and TWH and TWL for warning. Two continuous-time comparators hold VPTAT against the taps. While a flag is low its comparator compares VPTAT with the upper tap (TSH or TWH), and once the flag rises it switches to the lower tap (TSL or TWL), which gives the hysteresis. Each comparator low-passes the difference of its inputs with a 13 us filter, so that steps on the supply do not move a flag. The trip is a ratio of resistors and mirrors plus one VBE, and does not depend on the absolute resistance.
+A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfet_01v8 mirrors, and a two-stage Miller op-amp closes the loop through the mirror gate (PG). The core current is PTAT. A mirrored copy of it through a string of the core's own resistor unit gives VPTAT, which rises by 1.60 mV/C, and a third branch through R2 and Q3 gives a reference VREF near 1.11 V. A start-up cell biases the op-amp while VREF is low, so that the op-amp pulls PG down itself and the core rises once, and it also decides VALID. A res_xhigh_po ladder divides VREF into four taps, TSH and TSL for shutdown and TWH and TWL for warning. Two continuous-time comparators hold VPTAT against the taps. While a flag is low its comparator compares VPTAT with the upper tap (TSH or TWH), and once the flag rises it switches to the lower tap (TSL or TWL), which gives the hysteresis. Each comparator low-passes the difference of its inputs with a 13 us filter, so that steps on the supply do not move a flag. A third output, VALID, is high only while the flags can be trusted, and while it is low both flags are forced high. The trip is a ratio of resistors and mirrors plus one VBE, and does not depend on the absolute resistance.
 
 | Cell | Function |
 |---|---|
 | notis_bgr | Bandgap core, VPTAT and VREF. Drawn |
 | notis_opamp | Two-stage Miller op-amp of the core loop, pfet_01v8_lvt input pair. Drawn |
-| notis_startup | Start-up of the core |
+| notis_startup | Start-up of the core, and the decision of VALID |
 | notis_ladder | Threshold ladder with the trim selector on TSH and TSL. Drawn |
-| notis_comp | Comparator with tap-switched hysteresis and input filter, one for each flag |
+| notis_comp | Comparator with tap-switched hysteresis and input filter, its output forced high while VALID is low, one for each flag |
 
 ## Pins
 
@@ -20,6 +20,7 @@ A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfe
 | VSS | Ground | |
 | WARN | Output | High while the die is above the warning trip. CMOS, VSS to VDD, characterised with a sky130_fd_sc_hd__inv_1 and 20 fF of load |
 | SHDN | Output | High while the die is above the shutdown trip. Same output stage and load as WARN |
+| VALID | Output | High while WARN and SHDN can be trusted. Low when unpowered, from the start of a power-up until the flags are right, and in a supply dip. While it is low, WARN and SHDN are forced high. Same load as WARN |
 | TRIM0 | Input, static | Trim code bit 0 (least significant) |
 | TRIM1 | Input, static | Trim code bit 1 |
 | TRIM2 | Input, static | Trim code bit 2 |
