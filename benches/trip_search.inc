@@ -151,7 +151,8 @@ foreach direction $directions
     * GUARDED OPERATING POINT
     * The kit's resistors give Newton false solutions at some temperatures, and every
     * other start tried gave the same ones. A point that is implausible, or whose
-    * transient does not start from it, is moved by 2 mC and run again.
+    * transient does not start from it and on the selected tap, is moved by 2 mC and
+    * run again.
     set target = $celsius
     set attempt = 0
     set step_runs = 0
@@ -211,11 +212,14 @@ foreach direction $directions
             set reruns = $&next
           end
           set step_runs = 1
+          * The comparator's tap node can land on a false branch of the filter resistor's
+          * body in the transient's own operating point (REF near 2.7 V in one draw).
           let vref_start = v(xdut.vref)[0]
-          if abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled
+          let tap_start = v(xdut.x{$flag}.ref)[0]
+          if (abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled) and (abs(tap_start - $tap) lt 1e-3)
             set good = 1
           else
-            echo transient at $celsius C started from VREF $&vref_start V, not $vref_settled V
+            echo transient at $celsius C started from VREF $&vref_start V and REF $&tap_start V, not $vref_settled V and $tap V
           end
         end
       else

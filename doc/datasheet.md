@@ -1,6 +1,6 @@
 # NOTIS over-temperature monitor
 
-NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 25.7 uA at 1.8 V and 27 C (tt).
+NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 26.2 uA at 1.8 V and 27 C (tt).
 
 A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfet_01v8 mirrors, and a two-stage Miller op-amp closes the loop through the mirror gate (PG). The core current is PTAT. A mirrored copy of it through a string of the core's own resistor unit gives VPTAT, which rises by 1.60 mV/C, and a third branch through R2 and Q3 gives a reference VREF near 1.11 V. A start-up cell biases the op-amp while VREF is low, so that the op-amp pulls PG down itself and the core rises once, and it also decides VALID. A res_xhigh_po ladder divides VREF into four taps, TSH and TSL for shutdown and TWH and TWL for warning. Two continuous-time comparators hold VPTAT against the taps. While a flag is low its comparator compares VPTAT with the upper tap (TSH or TWH), and once the flag rises it switches to the lower tap (TSL or TWL), which gives the hysteresis. Each comparator low-passes the difference of its inputs with a 13 us filter, so that steps on the supply do not move a flag. A third output, VALID, is high only while the flags can be trusted, and while it is low both flags are forced high. The trip is a ratio of resistors and mirrors plus one VBE, and does not depend on the absolute resistance.
 
@@ -46,49 +46,56 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 
 | Run | Command | Commit |
 |---|---|---|
-| CI | The CI script on a clean clone, both sign-off configurations, 30 mismatch samples under seed 1. The run on 3c7bc62 gave the same value in every figure | 2452910 |
-| Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, whose comparator input filter was longer. The filter carries no DC current, so it moves no trip |
-| Trim codes | `make trim-codes` | 165b71f |
-| Plots | `make plots`, the histogram from the CI run's values | 2452910 |
+| CI | The CI script on a clean clone, both sign-off configurations, 30 mismatch samples of the default draw (seed 1). The sign-off of notis was stopped after its rows, during its planted faults, because sample 13 of the trip bench had failed (see the README's results) | 4b8d75f |
+| Sample 13 | `signoff sim signoff/notis.toml trip --corner tt --samples 13`, with the trip search that retries a step whose tap node starts off the tap | SAMPLE13_COMMIT |
+| Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
+| Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
+| Plots | `make plots`, the histogram from the CI run's values | PLOTS_COMMIT |
 
 "Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks. Note that the sign-off's own table marks these rows "met on the schematic", because it counts a row as extracted only once every cell has a layout, and the start-up and comparators are not drawn.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Shutdown trip, rising | Untrimmed | 105.50 | 105.98 | 106.09 | C | 93 to 117 | CI | Extracted |
-| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 103.57 | 105.85 | 108.62 | C | 93 to 117 | CI | Extracted |
+| Shutdown trip, rising | Untrimmed | 105.54 | 106.01 | 106.08 | C | 93 to 117 | CI | Extracted |
+| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | DS_SR | C | 93 to 117 | CI and sample 13 | Extracted |
 | Shutdown trip, rising, mismatch | tt, 30 samples, seed 7 | 103.25 | 106.06 | 108.51 | C | 93 to 117 | Seed 7 | Extracted |
-| Warning trip, rising | Untrimmed | 80.47 | 80.90 | 81.01 | C | 68 to 92 | CI | Extracted |
-| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.11 | 80.85 | 83.53 | C | 68 to 92 | CI | Extracted |
-| Warning trip, rising, mismatch | tt, 30 samples, seed 7 | 78.86 | 81.18 | 84.02 | C | 68 to 92 | Seed 7 | Extracted |
-| Shutdown hysteresis | | 5.53 | 5.53 | 5.53 | C | 3 to 8 | CI | Extracted |
-| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.48 | | 5.69 | C | 3 to 8 | CI | Extracted |
-| Warning hysteresis | | 5.59 | 5.59 | 5.64 | C | 3 to 8 | CI | Extracted |
-| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.42 | | 5.80 | C | 3 to 8 | CI | Extracted |
-| Shutdown trip shift | 1.62 V to 1.98 V, magnitude | | 0.107 | 0.110 | C | at most 1.5 | CI | Extracted |
+| Warning trip, rising | Untrimmed | 80.47 | 80.91 | 81.01 | C | 68 to 92 | CI | Extracted |
+| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | DS_WR | C | 68 to 92 | CI and sample 13 | Extracted |
+| Shutdown hysteresis | | 5.54 | 5.55 | 5.56 | C | 3 to 8 | CI | Extracted |
+| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | DS_SH | C | 3 to 8 | CI and sample 13 | Extracted |
+| Warning hysteresis | | 5.57 | 5.62 | 5.62 | C | 3 to 8 | CI | Extracted |
+| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | DS_WH | C | 3 to 8 | CI and sample 13 | Extracted |
+| Shutdown trip shift | 1.62 V to 1.98 V, magnitude | 0.078 | 0.113 | 0.127 | C | at most 1.5 | CI | Extracted |
 | Shutdown trip step | One trim code, tt | | 1.39 | | C | | Trim codes | Extracted |
-| Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 12.5 | 18.1 | 37.8 | us | at most 50 | CI | Extracted |
-| Flags valid | Same ramp | 10.2 | 10.2 | 33.4 | us | at most 50 | CI | Extracted |
-| Loop phase margin | Tian's method at PG | 68.2 | 77.5 | 86.5 | deg | at least 50 | CI | Extracted |
-| Supply current | 1.8 V, 27 C, tt | | 25.7 | | uA | at most 40 | CI | Extracted |
-| Whole circuit with its logic does its job | Power-up at -40 C and 125 C, state-started run at 92.5 C with a trim write, notis_ctrl in Icarus beside it | 1 | 1 | 1 | | 1 | CI | Extracted |
-| Shutdown trip, rising, drawn core configuration | Untrimmed | 105.50 | 105.98 | 106.09 | C | 93 to 117 | CI | Extracted |
+| Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 13.1 | 16.2 | 22.0 | us | at most 50; at most 25 (the project's own) | CI | Extracted |
+| Reference peak | Same ramp | 1.119 | 1.336 | 1.460 | V | at most 1.2 (the project's own), open at tt, fast and fs | CI | Extracted |
+| VALID release | Same ramp | 20.2 | 29.8 | 40.7 | us | at most 45 (the project's own) | CI | Extracted |
+| VPTAT less the worse upper tap at VALID's release, against its final value | Same ramp | -0.01 | -0.01 | 0.30 | mV | within 0.5 (the project's own) | CI | Extracted |
+| Flags valid | Same ramp | 8.9 | 29.8 | 40.8 | us | at most 50 | CI | Extracted |
+| Flag above its trip, lowest after the ramp | Power-ups with the die at 109, 97.5 and 84 C | 0.9997 | 0.9999 | | VDD | at least 0.9 (the project's own) | CI | Extracted |
+| Flag below its trip valid | Power-ups with the die at 97.5, 84 and 72 C | 22.7 | 27.3 | 32.6 | us | at most 50 (the project's own) | CI | Extracted |
+| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | -0.004 | 0.998 | | VDD | at least 0.5 (the project's own), open at fast and fs | CI | Extracted |
+| VALID above half the supply at the bottom of a dip | Same dips at 112 C and -40 C | 0 | 0.69 | 20.89 | us | 0 (the project's own), open at tt, slow, sf and fs | CI | Extracted |
+| Flags right after the supply returns | Same dips | 17.0 | 21.3 | 25.6 | us | at most 50 (the project's own) | CI | Extracted |
+| Loop phase margin | Tian's method at PG | 68.2 | 77.4 | 86.5 | deg | at least 50 | CI | Extracted |
+| Supply current | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 | CI | Extracted |
+| Whole circuit with its logic does its job | Power-up at -40 C and 125 C, state-started run at 92.5 C with a trim write, dip to 0.5 V at 112 C, notis_ctrl in Icarus beside it | 1 | 1 | 1 | | 1 | CI | Extracted |
+| Shutdown trip, rising, drawn core configuration | Untrimmed | 105.54 | 106.01 | 106.08 | C | 93 to 117 | CI | Extracted |
 | Comparator systematic offset | Shutdown and warning | | 0.04 | 0.15 | mV | -0.5 to 0.5 (the project's own) | CI | Schematic |
 | Comparator input pair, VSD less VDSAT | Worse device | 126 | 309 | 425 | mV | at least 50 (the project's own) | CI | Schematic |
 | Flag changes under supply steps | ±20 mV, 100 ns edges, each flag at mid-band in each state | 0 | 0 | 0 | | 0 (the project's own) | CI | Extracted |
-| Model shutdown trip against the transistors | Magnitude, rising | 0.002 | 0.002 | 0.058 | C | at most 1 | CI | Model and extracted |
-| Shutdown trip shift from the resistor TC that ngspice drops | Added back by the model, rising | 1.99 | 2.16 | 2.33 | C | | CI | Model |
-| Comparator input noise, rms | At the rising shutdown trip, .noise with 4kTR added by hand | 47 | 49 | 70 | uV | | CI | Model, estimate |
-| Chance of flag chatter, log10 | Noise against the hysteresis band | | -7516 | -3706 | | | CI | Model, estimate |
-| Shutdown trip after one-point trim (stretch) | 30 samples, magnitude of the error | 0.02 | 0.34 | 0.66 | C | within 2 | CI | Extracted |
+| Model shutdown trip against the transistors | Magnitude, rising | 0.000 | 0.023 | 0.043 | C | at most 1 | CI | Model and extracted |
+| Shutdown trip shift from the resistor TC that ngspice drops | Added back by the model, rising | 1.12 | 1.13 | 1.13 | C | | CI | Model |
+| Comparator input noise, rms | At the rising shutdown trip, .noise with 4kTR added by hand | 72 | 74 | 90 | uV | | CI | Model, estimate |
+| Shutdown trip after one-point trim (stretch) | 30 samples, magnitude of the error | 0.05 | | 0.70 | C | within 2 | CI | Extracted |
 | Logic bench failures, reset unknowns | | | 0, 0 | | | 0 | CI | RTL in Icarus |
 | Routed logic, DRC violations | sky130hd | | 0 | | | 0 | CI | OpenROAD flow |
 | Setup and hold slack, slow corner, 5 % derate | ss, -40 C, 1.60 V | | 19.37, 0.63 | | ns | at least 0 | CI | OpenROAD flow |
 | Setup and hold slack, fast corner, 5 % derate | ff, -40 C, 1.95 V | | 19.83, 0.16 | | ns | at least 0 | CI | OpenROAD flow |
 
-The trips move by less than 0.6 C across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient (TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, from the body's own line in the card) shifts the core current, and so VBE3 and VREF. The model adds it back and reports the shift apart, about +2.2 C on the shutdown trip and +1.3 C on the warning trip, so a part is expected to trip near 108 C and 82 C untrimmed. Both stay inside the specification's windows, and the trim reaches 10 C each way.
+The trips move by less than 0.6 C across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient (TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, from the body's own line in the card) shifts the core current, and so VBE3 and VREF. The model adds it back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip at tt, so a part is expected to trip near 107 C and 81.6 C untrimmed. Both stay inside the specification's windows, and the trim reaches 10 C each way.
 
-The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 50 uV to 70 uV of noise, so chatter from noise alone is negligible.
+The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 70 uV to 90 uV of noise, so chatter from noise alone is negligible, except for one figure not yet explained: at fs the .noise run at the falling shutdown crossing reads 33.5 mV at the input, which stands open in signoff/pending.
 
 The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up and the comparators are schematics.
 
@@ -134,9 +141,11 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script with t
 
 ## Power-up and reset
 
-The flags are valid 50 us after the supply ramp starts. Before that either flag may be high whatever the temperature. At the slow corner both flags rise to VDD for about 5 us during the ramp (Figure 3), and at the fast and fs corners the flags need up to 33.4 us to rise through the comparators' input filters. A host that reads WARN and SHDN directly must ignore them for the first 50 us.
+From the start of a power-up until VALID rises, both WARN and SHDN are forced high. VALID rises once the supply sense reads a good supply, the start-up has let go, and a hold of about 18 us at tt has run out since both (30 us to 41 us after the start of a 10 us ramp to 1.62 V at tt, sf and slow, 20 us to 24 us at fast and fs). A flag whose trip lies below the die therefore reads high from the end of the ramp on, and one whose trip lies above the die falls within 50 us of the start of the ramp. A host that reads WARN and SHDN directly must treat them as asserted while VALID is low.
 
-The control logic, notis_ctrl, does this itself. It resets its synchronisers and four-sample filters to the asserted state, so POWER_DOWN and DRIVER_OFF are asserted from reset, and its filters cannot clear until 50 clocks of its 1 MHz clock after reset release (53 clocks after rst_n rises, through its reset synchroniser). The host must not release reset before the supply ramp starts, so no output clears within the 50 us. notis_ctrl also takes the macro's VALID output, and VALID low resets it as rst_n low does, with both outputs asserted at once, so that an output can first clear 53 clocks after VALID rises. In the whole-circuit bench, with notis_ctrl in Icarus beside the transistors at every corner, both outputs stay asserted at 45 us after a power-up at -40 C and clear by its end, and DRIVER_OFF never drops during a power-up at 125 C.
+In a supply dip below about 1.5 V VALID falls and both flags are forced high, and once the supply returns VALID rises again after the same hold, with the flags right within 50 us of the return. Two exceptions stand open: at the fast and fs corners SHDN falls for about 0.15 us on the falling edge of a fast dip, near 1.23 V, before VALID falls, and at -40 C VALID can read above half the supply at the bottom of a dip to 0.9 V or 0.5 V, where the supply is too low for any receiver.
+
+The control logic, notis_ctrl, takes VALID low as a reset, as rst_n low. It resets its synchronisers, four-sample filters and settling counter to the asserted state, so POWER_DOWN and DRIVER_OFF are asserted at once, and its filters cannot clear until 50 clocks of its 1 MHz clock after the reset is released (53 clocks after rst_n or VALID rises, through its reset synchroniser). The host must not release rst_n before the supply ramp starts. In the whole-circuit bench, with notis_ctrl in Icarus beside the transistors at every corner, both outputs stay asserted at 45 us after a power-up at -40 C and clear by its end, DRIVER_OFF never drops during a power-up at 125 C, and neither output drops when the supply dips to 0.5 V for 20 us with the die at 112 C.
 
 ## Trim procedure
 

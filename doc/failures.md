@@ -55,6 +55,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **The shorter trip search first ran twice as long as the old one.** At tt it took 6 min 45 s against 3 min 41 s for 13 transients a search. A plain operating point within a few degrees of the warning comparator's threshold fell back on true gmin stepping, about 8 s each against 0.2 s elsewhere and 1.3 s for a 10 us transient, and a bisection over operating points puts most of its points there. Neither a reset before each point nor another order of the points changed that. The searched states are now also given as nodesets (the same nodes and values as the .ic), which brings those points at tt to about 0.2 s, and the crossing is found along the line between the bracket's ends in about five operating points instead of fourteen. The run at tt then took 2 min 41 s. At the slow corner nearly every plain operating point still needs gmin stepping (4 s to 8 s), so there the search gains less (7 min 13 s against 8 min 47 s).
 - **ngspice's `echo` drops commas.** The closing line of a search printed its counts as "9 transients 0 reruns 23 operating points", and the trip extraction rejected it. The line joins the counts with words.
 - **`.if` in a deck loses the kit's model parameters** in ngspice 45 ("Undefined parameter crdlm3"). No deck uses `.if`.
+- **A trip step started with the comparator's tap node at 2.74 V.** In CI on 4b8d75f, sample 13 at tt failed its shutdown falling search at 100.177 C: the transient's own operating point, with the state held by .ic, put REF on a false branch of the 9.1 MOhm filter resistor's body, and the extraction rejected the step, so every mismatch row read no value. The search judged only VREF at the start of a transient before it accepted the step. It now also moves a step whose REF starts more than 1 mV off the selected tap by 2 mC and runs it again, and the extraction still fails a search that runs out of tries.
 
 ## Corners, trim and the drawn core
 
