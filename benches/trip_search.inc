@@ -21,6 +21,13 @@ Vdd vdd 0 dc {vsupply} pwl(0 {supply_start} 10u {vsupply})
 * threshold falls back on gmin stepping and takes about 40 times as long.
 .nodeset v(xdut.xshdn.state)={ic_shdn} v(xdut.xshdn.outb)={ic_shdn_b} v(xdut.xwarn.state)={ic_warn} v(xdut.xwarn.outb)={ic_warn_b}
 
+* Starting guesses for each comparator's tap and filter nodes, set before every
+* transient from its guarded operating point, because the transient's own operating
+* point once put a tap node on a false branch of the filter resistor's body.
+.param guess_shdn_ref=0.61 guess_shdn_in=0.6 guess_warn_ref=0.57 guess_warn_in=0.6
+.nodeset v(xdut.xshdn.ref)={guess_shdn_ref} v(xdut.xshdn.ref_filtered)={guess_shdn_ref} v(xdut.xshdn.in_filtered)={guess_shdn_in}
+.nodeset v(xdut.xwarn.ref)={guess_warn_ref} v(xdut.xwarn.ref_filtered)={guess_warn_ref} v(xdut.xwarn.in_filtered)={guess_warn_in}
+
 .save v(shdn) v(warn) v(vddi) v(xdut.vref) v(xdut.tsh) v(xdut.tsl) v(xdut.twh) v(xdut.twl)
 .save v(xdut.xshdn.ref) v(xdut.xwarn.ref) v(xdut.va) v(xdut.vb) v(xdut.vptat) v(xdut.pg) v(xdut.ibop)
 .save v(xdut.xbgr.e2) v(xdut.xbgr.e3) v(xdut.xladder.fine20) v(xdut.xladder.base_fine)
@@ -200,6 +207,19 @@ foreach direction $directions
           foreach node first mirror pbias tail
             let pin = v(xdut.xopamp.{$node})
             alterparam pin_{$node} = $&pin
+          end
+
+          * each comparator's tap and filter nodes guessed at its selected tap
+          let guess_in = v(xdut.vptat)
+          alterparam guess_shdn_in = $&guess_in
+          alterparam guess_warn_in = $&guess_in
+          alterparam guess_{$flag}_ref = $tap
+          if $flag_differs = 0
+            let guess_other = v(xdut.twl)
+            alterparam guess_warn_ref = $&guess_other
+          else
+            let guess_other = v(xdut.tsh)
+            alterparam guess_shdn_ref = $&guess_other
           end
           reset
           option temp = $celsius
