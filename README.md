@@ -65,6 +65,8 @@ While VALID is low, each comparator's pin is forced high. The force acts after t
 
 With the die at least 3 C above a flag's rising trip, that flag is high from the end of a 10 us supply ramp on. With the die at least 3 C below a falling trip, the flag is right within 50 us of the start of the ramp. In a supply dip the flags are forced high once VALID falls, and are right within 50 us of the supply's return. Inside a hysteresis band a power-up may leave a flag high, which is the safe side.
 
+![Hot power-up and three supply dips at tt, die at 112 C](doc/dip_hot.png)
+
 The start-up no longer pulls PG. While VREF is low it sends about 0.5 uA into the op-amp's bias (IBOP), so the op-amp is biased before the core runs and pulls PG down at its own slew rate, and the core rises once instead of collapsing and starting again.
 
 ## Control logic

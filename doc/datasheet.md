@@ -103,7 +103,7 @@ The drawn-core row is the one row of the drawn core's own configuration. It is m
 
 ![VPTAT and the four taps against temperature](vptat_taps.png)
 
-*Figure 1. VPTAT and the four taps against temperature at tt, from operating points of the whole circuit with the extracted core, each judged as the trip search judges its steps. VPTAT crosses TSH at 105.99 C and TWH at 80.89 C, against rising trips of 105.98 C and 80.90 C from the trip bench. VPTAT rises from 0.386 V at -40 C to 0.651 V at 125 C (1.60 mV/C), VREF stays between 1.1108 V and 1.1149 V, and TSH sits 9.1 mV above TSL. Run vptat_taps of `make plots` at tt, on the circuits and layout of commit 2452910, drawn by doc/plots.py.*
+*Figure 1. VPTAT and the four taps against temperature at tt, from operating points of the whole circuit with the extracted core, each judged as the trip search judges its steps. VPTAT crosses TSH at 105.99 C and TWH at 80.89 C, against rising trips of 106.01 C and 80.91 C from the trip bench. VPTAT rises from -40 C to 125 C at 1.61 mV/C to 0.651 V. Run vptat_taps of `make plots` at tt, on the circuits and layout of commit 99c8243, drawn by doc/plots.py.*
 
 ![Histograms of the rising trips under mismatch](trip_histogram.png)
 
@@ -111,11 +111,15 @@ The drawn-core row is the one row of the drawn core's own configuration. It is m
 
 ![Power-up at the slow corner](startup_slow.png)
 
-*Figure 3. VDD, VREF and both flags during a 10 us supply ramp to 1.62 V at the slow corner (ss, -40 C). VREF is within 1 % at 37.8 us and both flags are valid (low at -40 C) from 11.4 us. The dashed line is the 50 us limit. Run startup of `make plots` at the slow corner on commit 2452910 with the extracted core, drawn by doc/plots.py.*
+*Figure 3. VDD, VREF, both flags and VALID during a 10 us supply ramp to 1.62 V at the slow corner (ss, -40 C). VREF is within 1 % at 19.5 us. Both flags are forced high until VALID rises at 40.7 us, and are valid (low at -40 C) from 40.8 us. The dashed line is the 50 us limit. Run startup of `make plots` at the slow corner on commit 99c8243 with the extracted core, drawn by doc/plots.py.*
 
 ![Loop gain of the bandgap loop](loop_gain.png)
 
-*Figure 4. Loop gain of the closed bandgap loop at PG by Tian's method at tt, with the crossover at 142 kHz and 77.5 degrees of phase margin. Run loop of `make plots` at tt on commit 2452910 with the extracted core, drawn by doc/plots.py.*
+*Figure 4. Loop gain of the closed bandgap loop at PG by Tian's method at tt, with the crossover at 142 kHz and 77.4 degrees of phase margin. Run loop of `make plots` at tt on commit 99c8243 with the extracted core, drawn by doc/plots.py.*
+
+![Hot power-up and three supply dips](dip_hot.png)
+
+*Figure 5. VDD, VREF, SHDN and VALID at tt with the die at 112 C: a 10 us ramp to 1.8 V, then dips to 1.3 V, 0.9 V and 0.5 V for 20 us with 1 us edges. SHDN is forced high from the ramp on and stays above half the supply throughout at tt. VALID rises after the hold, falls in each dip, and rises again about 14.4 us after the supply returns. Run dip of `make plots` at tt on commit 99c8243 with the extracted core, drawn by doc/plots.py.*
 
 ## Layout
 
@@ -129,15 +133,15 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script with t
 
 ![notis_bgr](notis_bgr.png)
 
-*Figure 5. notis_bgr.*
+*Figure 6. notis_bgr.*
 
 ![notis_opamp](notis_opamp.png)
 
-*Figure 6. notis_opamp.*
+*Figure 7. notis_opamp.*
 
 ![notis_ladder](notis_ladder.png)
 
-*Figure 7. notis_ladder.*
+*Figure 8. notis_ladder.*
 
 ## Power-up and reset
 
