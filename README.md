@@ -114,11 +114,11 @@ The figures below come from the CI script, `.ci/run`, run on a clean clone of co
 | Figure | Specification | tt | slow | fast | sf | fs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | Shutdown trip, rising | 93 C to 117 C | 106.01 C | 105.97 C | 105.96 C | 105.54 C | 106.08 C | extracted core | met |
-| Shutdown trip, rising, 30 samples | 93 C to 117 C | 103.32 C to 108.56 C (mean 105.84, sigma 1.24) | | | | | extracted core | met |
+| Shutdown trip, rising, 30 samples | 93 C to 117 C | 103.32 C to 108.56 C (mean 105.85, sigma 1.24) | | | | | extracted core | met |
 | Warning trip, rising | 68 C to 92 C | 80.91 C | 80.85 C | 80.89 C | 80.47 C | 81.01 C | extracted core | met |
-| Warning trip, rising, 30 samples | 68 C to 92 C | 78.33 C to 84.26 C (mean 80.77, sigma 1.30) | | | | | extracted core | met |
+| Warning trip, rising, 30 samples | 68 C to 92 C | 78.32 C to 84.26 C (mean 80.70, sigma 1.33) | | | | | extracted core | met |
 | Shutdown hysteresis | 3 C to 8 C | 5.55 C | 5.56 C | 5.55 C | 5.54 C | 5.54 C | extracted core | met |
-| Shutdown hysteresis, 30 samples | 3 C to 8 C | 5.45 C to 5.65 C | | | | | extracted core | met |
+| Shutdown hysteresis, 30 samples | 3 C to 8 C | 5.45 C to 5.62 C | | | | | extracted core | met |
 | Warning hysteresis | 3 C to 8 C | 5.62 C | 5.62 C | 5.61 C | 5.61 C | 5.57 C | extracted core | met |
 | Warning hysteresis, 30 samples | 3 C to 8 C | 5.47 C to 5.78 C | | | | | extracted core | met |
 | Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.113 C | 0.104 C | 0.127 C | 0.106 C | 0.078 C | extracted core | met |
@@ -148,7 +148,7 @@ The figures below come from the CI script, `.ci/run`, run on a clean clone of co
 | Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0.69 us | 2.29 us | 0 us | 20.89 us | 0.20 us | extracted core | open at tt, slow, sf and fs |
 | Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 21.3 us | 25.6 us | 17.0 us | 19.3 us | 19.6 us | extracted core | met |
 
-The four mismatch rows take 29 samples from the CI run and sample 13 from its own deck of that run, run again outside CI with the trip search of commit 99c8243 (below); samples 1 to 4 and the five corners, run again on 99c8243, agree with the CI run within 0.002 C. The draw is that of the default seed (seed 1), but the VALID circuits changed the netlist, so the samples differ from those of the runs before.
+The four mismatch rows come from `signoff sim signoff/notis.toml trip supply model --samples 30 -j 8`, run outside CI on commit 99c8243, whose trip search gives each comparator's tap and filter nodes starting guesses (below). All 35 trip runs of that sim passed, with no step retried; supply and model were stopped unrun for want of time. Its five corners and the 29 samples that CI finished agree with the CI run within 0.003 C. The draw is that of the default seed (seed 1), but the VALID circuits changed the netlist, so the samples differ from those of the runs before.
 
 The sign-off of notis on 4b8d75f ran its rows in 4089 s and was stopped during the planted faults, because it could no longer pass: sample 13 of the trip bench failed its shutdown falling search at 100.177 C on a transient whose operating point put the comparator's tap node at 2.74 V, on a false branch of the 9.1 MOhm filter resistor's body, so the four mismatch rows read no value. A retry 2 mC away met the same branch four times, so each comparator's tap and filter nodes are now given starting guesses at its selected tap before every transient (commit 99c8243), and sample 13 then passed every search with no retry. Of the planted faults, the filter switches left open fail the hot power-up row (hot flag at -0.003 of the supply at tt, slow and fs in a copy run outside CI), and VALID ignored by notis_ctrl fails the logic row (6317 failures in a copy run outside CI). The drawn core's configuration, notis_core, ended SIGNOFF OPEN on the same run: DRC, LVS, extraction and its layout fault pass for the three drawn cells, and its one row stands in signoff/pending with a reason that starts with 'tool:', because signoff counts it as extracted only once the start-up and the comparators are drawn too.
 

@@ -47,24 +47,24 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Run | Command | Commit |
 |---|---|---|
 | CI | The CI script on a clean clone, both sign-off configurations, 30 mismatch samples of the default draw (seed 1). The sign-off of notis was stopped after its rows, during its planted faults, because sample 13 of the trip bench had failed (see the README's results) | 4b8d75f |
-| Sample 13 | The CI run's own deck of sample 13, run again in ngspice with the trip search's starting guesses for the comparators' tap and filter nodes | 99c8243 |
+| Trip | `signoff sim signoff/notis.toml trip --samples 30`, the five corners and 30 samples, with the trip search's starting guesses for the comparators' tap and filter nodes | 99c8243 |
 | Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
 | Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
-| Plots | `make plots`, the histogram from the CI run's 29 samples and sample 13 | 99c8243 |
+| Plots | `make plots`, the histogram from the trip run's 30 samples | 99c8243 |
 
 "Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks. Note that the sign-off's own table marks these rows "met on the schematic", because it counts a row as extracted only once every cell has a layout, and the start-up and comparators are not drawn.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run | Source |
 |---|---|---|---|---|---|---|---|---|
 | Shutdown trip, rising | Untrimmed | 105.54 | 106.01 | 106.08 | C | 93 to 117 | CI | Extracted |
-| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 103.32 | 105.84 | 108.56 | C | 93 to 117 | CI and sample 13 | Extracted |
+| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 103.32 | 105.85 | 108.56 | C | 93 to 117 | Trip | Extracted |
 | Shutdown trip, rising, mismatch | tt, 30 samples, seed 7 | 103.25 | 106.06 | 108.51 | C | 93 to 117 | Seed 7 | Extracted |
 | Warning trip, rising | Untrimmed | 80.47 | 80.91 | 81.01 | C | 68 to 92 | CI | Extracted |
-| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.33 | 80.77 | 84.26 | C | 68 to 92 | CI and sample 13 | Extracted |
+| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.32 | 80.70 | 84.26 | C | 68 to 92 | Trip | Extracted |
 | Shutdown hysteresis | | 5.54 | 5.55 | 5.56 | C | 3 to 8 | CI | Extracted |
-| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.45 | 5.56 | 5.65 | C | 3 to 8 | CI and sample 13 | Extracted |
+| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.45 | 5.56 | 5.62 | C | 3 to 8 | Trip | Extracted |
 | Warning hysteresis | | 5.57 | 5.62 | 5.62 | C | 3 to 8 | CI | Extracted |
-| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.47 | 5.64 | 5.78 | C | 3 to 8 | CI and sample 13 | Extracted |
+| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.47 | 5.63 | 5.78 | C | 3 to 8 | Trip | Extracted |
 | Shutdown trip shift | 1.62 V to 1.98 V, magnitude | 0.078 | 0.113 | 0.127 | C | at most 1.5 | CI | Extracted |
 | Shutdown trip step | One trim code, tt | | 1.39 | | C | | Trim codes | Extracted |
 | Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 13.1 | 16.2 | 22.0 | us | at most 50; at most 25 (the project's own) | CI | Extracted |
@@ -107,7 +107,7 @@ The drawn-core row is the one row of the drawn core's own configuration. It is m
 
 ![Histograms of the rising trips under mismatch](trip_histogram.png)
 
-*Figure 2. Rising warning and shutdown trips of the 30 mismatch samples at tt, seed 1, with the specification's limits dashed, from the CI run on 4b8d75f and sample 13 run again, drawn by doc/plots.py. The second draw of seed 7 gave 103.25 C to 108.51 C for the shutdown trip (table above).*
+*Figure 2. Rising warning and shutdown trips of the 30 mismatch samples at tt, seed 1, with the specification's limits dashed, from the trip run on 99c8243, drawn by doc/plots.py. The second draw of seed 7 gave 103.25 C to 108.51 C for the shutdown trip (table above).*
 
 ![Power-up at the slow corner](startup_slow.png)
 
