@@ -1,5 +1,6 @@
 CORNER ?= tt
 SAMPLES ?= 0
+LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
 BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block
@@ -21,10 +22,14 @@ main: layout
 $(BENCHES): layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
-# LAYOUT OF THE DRAWN CORE
+# LAYOUT
 layout:
-	mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/notis_core.tcl > build/layout.log 2>&1 || (tail -n 20 build/layout.log; exit 1)
+	mkdir -p build/layout
+	for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl > build/layout-$$cell.log 2>&1 \
+	    && test -s build/layout/$$cell.gds || { tail -n 20 build/layout-$$cell.log; exit 1; }; \
+	done
 
 # BLOCK BENCHES AT THE CROSSINGS
 # From a generated configuration under build/, because CI runs every configuration under signoff/.

@@ -158,14 +158,19 @@ foreach direction $directions
     * GUARDED OPERATING POINT
     * The kit's resistors give Newton false solutions at some temperatures, and every
     * other start tried gave the same ones. A point that is implausible, or whose
-    * transient does not start from it and on the selected tap, is moved by 2 mC and
-    * run again.
+    * transient does not start from it and on the selected tap, is moved by 1 mC, then
+    * -1 mC, then 2 mC, and run again. A bracket's end moves inwards, so no move widens
+    * the final bracket by more than 2 mC (0.047 C plus 2 mC stays within 0.05 C).
     set target = $celsius
+    set inwards = 1
+    if $count = 1
+      set inwards = -1
+    end
     set attempt = 0
     set step_runs = 0
     set good = 0
     while ($good = 0) and ($attempt lt 4)
-      let shifted = $target + 0.002 * $attempt
+      let shifted = $target + $inwards * 0.001 * (($attempt = 1) - ($attempt = 2) + 2 * ($attempt = 3))
       set celsius = $&shifted
       option temp = $celsius
       op
