@@ -93,7 +93,7 @@ The macro's VALID output is low while its flags cannot be trusted (unpowered, du
 
 ## Layout
 
-The bandgap core, the op-amp and the ladder are drawn by one Magic script, layout/notis_core.tcl, with the kit's device generators. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
+Each drawn block has its own Magic script, layout/CELL.tcl, which draws it with the kit's device generators and the few procedures shared in layout/common.tcl. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
 
 | Cell | Size | Matching as drawn |
 |---|---|---|
@@ -253,7 +253,7 @@ CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 
 | rtl/ | notis_ctrl.sv |
 | tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three |
 | flow/ | The OpenROAD flow script, its config.mk, the constraints and the per-corner timing read |
-| layout/ | The layout script of the drawn core |
+| layout/ | One Magic script for each drawn block, and the procedures they share |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, the cases that the project writes (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet, design review table, design failures, the plots with their script, and the layout pictures with theirs |
