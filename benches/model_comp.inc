@@ -8,7 +8,8 @@
 * crossing, and writes the noise spectra at the first stage and referred to IN, in
 * V/rtHz, to noise_CASE.data. A case whose sweeps do not cross once (from rail to
 * rail in the first), or leave the rails, or whose point at the crossing has a node
-* outside the rails, at four temperatures 2 mC apart, prints 'unsettled CASE'.
+* outside the rails or no first-stage gain in its noise analysis, at four temperatures
+* 2 mC apart, prints 'unsettled CASE'.
 
 .param supply_v=1.8 bias_v=0.6 tap_v=0.6 in_v=0.6
 Vdd vdd 0 {supply_v}
@@ -131,8 +132,27 @@ foreach case shdn_rise shdn_fall warn_rise warn_fall
       end
       if outside = 0
         set found = 3
+        let value = v(out)
+        set out_value = $&value
+        let value = v(xcomp.stage1)
+        set stage1_value = $&value
       else
         echo false operating point of $case at $celsius C, $&outside nodes outside the rails
+      end
+    end
+
+    * NOISE AT THE CROSSING
+    * The noise analysis solves its own operating point, and a filter resistor's body can
+    * land there on a branch that carries no small signal: the reference gate then follows
+    * IN through the filter capacitor and the first stage sees no input (33 mV referred to
+    * IN at fs). A first stage with less than unit gain from IN at 1 Hz is such a branch.
+    if $found = 3
+      noise v(xcomp.stage1) vin dec 10 1 100meg
+      setplot previous
+      let stage_gain = onoise_spectrum[0] / inoise_spectrum[0]
+      if stage_gain lt 1
+        echo false noise point of $case at $celsius C, first-stage gain $&stage_gain
+        set found = 0
       end
     end
     let next = $attempt + 1
@@ -143,13 +163,11 @@ foreach case shdn_rise shdn_fall warn_rise warn_fall
     let temp_c = $celsius
     let tap_v = $tap
     let crossing_v = $crossing
-    let out_v = v(out)
-    let stage1_v = v(xcomp.stage1)
+    let out_v = $out_value
+    let stage1_v = $stage1_value
     echo comp $case begin
     print temp_c tap_v crossing_v out_v stage1_v
     echo comp $case end
-    noise v(xcomp.stage1) vin dec 10 1 100meg
-    setplot previous
     wrdata noise_{$case}.data onoise_spectrum inoise_spectrum
   else
     echo unsettled $case after four tries

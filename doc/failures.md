@@ -56,6 +56,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **ngspice's `echo` drops commas.** The closing line of a search printed its counts as "9 transients 0 reruns 23 operating points", and the trip extraction rejected it. The line joins the counts with words.
 - **`.if` in a deck loses the kit's model parameters** in ngspice 45 ("Undefined parameter crdlm3"). No deck uses `.if`.
 - **A trip step started with the comparator's tap node at 2.74 V.** In CI on 4b8d75f, sample 13 at tt failed its shutdown falling search at 100.177 C: the transient's own operating point, with the state held by .ic, put REF on a false branch of the 9.1 MOhm filter resistor's body, and the extraction rejected the step, so every mismatch row read no value. The search judged only VREF at the start of a transient before it accepted the step. It now also moves a step whose REF starts more than 1 mV off the selected tap by 2 mC and runs it again, and the extraction still fails a search that runs out of tries.
+- **The model's noise at the falling shutdown crossing at fs read 33.5 mV.** The noise analysis solves its own operating point, and there the reference filter resistor's body sat on a branch that carries no small signal, so the reference gate followed IN through the filter capacitor and the first stage saw no input (its gain from IN was 0.023 at 1 Hz, against 60 at the other edges). The comparator bench now rejects a noise point whose first stage has less than unit gain from IN and moves the case by 2 mC. At fs the edge then reads 90.4 uV (`signoff sim signoff/notis.toml model --corner fs` on the working tree after 064af98).
 
 ## Corners, trim and the drawn core
 
