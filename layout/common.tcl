@@ -80,7 +80,8 @@ proc notis_device {cell device parameters} {
 
 # DRAW AND WRITE
 
-proc notis_write {cell} {
+# With lef, an abstract with the ports as pins and obstructions over the rest
+proc notis_write {cell {views gds}} {
     snap internal
     drc off
     file mkdir build/layout
@@ -88,5 +89,8 @@ proc notis_write {cell} {
     load $cell
     select top cell
     gds write build/layout/$cell.gds
+    if {"lef" in $views} {
+        lef write build/layout/$cell.lef -hide
+    }
     quit -noprompt
 }
