@@ -10,7 +10,7 @@ SCHEMATIC_BENCHES := bgr_block opamp_block
 
 .PHONY: all main check test signoff layout crossings plots gmid cases mismatch-seed7 trim-codes model-spread $(BENCHES)
 
-all: check
+all: views check
 
 # MAIN JOB
 # The whole circuit's trips at the typical corner, with the drawn core extracted.
@@ -98,6 +98,23 @@ gmid:
 
 cases:
 	python3 tests/cases/generate.py
+
+# VIEWS FOR INTEGRATION
+# The black box and the behavioural model, written from the top-level subcircuit and the
+# datasheet's tables. The drawn top cell's GDS and LEF go here too once notis is drawn,
+# as build/views/notis.gds and build/views/notis.lef.
+VIEWS := build/views/notis.v build/views/notis_model.v
+
+.PHONY: views model-view
+
+views: $(VIEWS)
+
+$(VIEWS) &: notis/views.py circuits/notis.spice doc/datasheet.md
+	python3 -m notis.views write build/views
+
+# The behavioural model's bench in Icarus, with its figures against the datasheet
+model-view:
+	tb/run_model.sh
 
 # LOGIC
 .PHONY: logic flow cosim
