@@ -9,7 +9,7 @@ DATASHEET = ROOT / "doc" / "datasheet.md"
 
 DIRECTIONS = {"Supply": "inout", "Ground": "inout", "Output": "output", "Input": "input", "Input, static": "input"}
 
-# Model figure: (parameter, conditions, unit) of its row in the electrical characteristics
+# Row of the electrical characteristics behind each model figure, as parameter, conditions and unit
 ROWS = {
     "shutdown_rise_c": ("Shutdown trip, rising", "Untrimmed", "C"),
     "shutdown_hysteresis_c": ("Shutdown hysteresis", "", "C"),
@@ -19,7 +19,7 @@ ROWS = {
     "valid_hold_us": ("VALID release", "Same ramp", "us"),
 }
 
-# Figures of the model bench, and the datasheet figure that each is judged against
+# Model bench figures, and the datasheet figure that each is compared with
 TRIPS = ("shutdown_rise_c", "shutdown_fall_c", "warning_rise_c", "warning_fall_c")
 BENCH_FIGURES = TRIPS + ("shutdown_trim_step_c", "valid_release_us", "valid_fall_v", "failsafe_failures")
 ERRORS = {
@@ -41,8 +41,8 @@ class ViewError(ValueError):
 
 def subckt_ports(text, name="notis"):
     """Port names of the '.subckt NAME' line, in order."""
-    found = [line.split()[2:] for line in text.splitlines()
-             if line.split()[:2] == [".subckt", name]]
+    lines = re.sub(r"\n\s*\+", " ", text).splitlines()
+    found = [line.split()[2:] for line in lines if line.split()[:2] == [".subckt", name]]
     if len(found) != 1:
         raise ViewError(f"expected one '.subckt {name}' line, found {len(found)}")
     if not found[0]:

@@ -75,6 +75,10 @@ def test_model_fails_safe(bench):
 
 # SOURCES
 
+def test_subckt_ports_follow_continuation_lines():
+    assert views.subckt_ports(".subckt notis VDD VSS\n+ WARN SHDN\n* body\n.ends\n") == ["VDD", "VSS", "WARN", "SHDN"]
+
+
 def test_subckt_ports_rejects_missing_and_repeated_lines():
     with pytest.raises(views.ViewError):
         views.subckt_ports("* nothing\n")
