@@ -107,6 +107,25 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script, layou
 
 Every port and every inner net that a bench names is labelled on metal. All three are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
 
+## Views
+
+An SoC integrator takes two Verilog views of the macro, which `make views` writes into build/views/ and the default `make` writes before its checks. They are never committed.
+
+| File | View |
+|---|---|
+| build/views/notis.v | Black box of notis for SoC netlists, marked `(* blackbox *)` |
+| build/views/notis_model.v | Behavioural model with the same ports |
+
+Both are written by notis/views.py. It takes the ports in the order of the `.subckt notis` line of circuits/notis.spice and their directions from the datasheet's pin table, and fails if the two disagree. The model's figures are read from the datasheet's tables (the typ column of the electrical characteristics for the trips, hysteresis, trim step and VALID's release, and the pin table for the bottom of the supply range), so a change of the datasheet changes the model. The GDS and LEF of the drawn top cell will go into the same folder as notis.gds and notis.lef.
+
+The model takes the die temperature and the supply as two real variables set by hierarchical assignment, die_temperature_c (27 C unless set) and supply_v (1.8 V unless set, which powers the macro up at time 0). VDD and VSS are not read. While VALID is high the flags follow the temperature with the datasheet's trips, hysteresis and trim step. VALID is low while the supply is below the bottom of its range and for the release time after it returns, both flags are high while VALID is low, and all three outputs are low at 0 V. The model leaves out the part's spread, the comparator's filter delay and the part's own supply sense, which acts near 1.5 V. The datasheet's Integration views section lists its parameters and what it leaves out.
+
+- The model's bench (tb/notis_model_tb.sv, run by tb/run_model.sh or `make model-view`) runs the model in Icarus. It ramps the die through both trips in 0.01 C steps at codes 0000, +7 and -8, powers the macro up with a supply step, dips the supply with the die at 112 C and 27 C, and lowers it slowly in 1 mV steps. It prints the trips, the trim step, VALID's release and the supply at which VALID falls, and a count of samples that break the fail-safe checks (an output high at 0 V, VALID other than due, a flag low while VALID is low, a flag wrong while VALID is high with the die clear of its band). notis/views.py then prints each figure's difference from the datasheet's.
+- It is the `views` bench of signoff/notis.toml, a command with `no_corners`, and its rows views_shutdown_rise to views_failsafe hold each difference to the bench's step (0.01 C, 0.1 us or 1 mV) and the failures to 0. Two planted faults, the flags left unforced while VALID is low and the shutdown trips swapped, fail views_failsafe (1192 failures) and views_shutdown_rise (5.55 C) in copies of commit c7e8086 run outside CI.
+- tests/test_views.py checks the black box's ports against the `.subckt notis` line, runs the bench and compares the model's trips with the datasheet's within the bench's step, and lints both views with Verilator.
+
+`signoff sim signoff/notis.toml views` on commit c7e8086 met every row, with every difference 0.0000 at the printed precision and no failure. The same bench built once on that commit with Verilator 5.046 (`--binary --timing`) gave the same figures.
+
 ## Results
 
 The figures below come from the CI script, `.ci/run`, run on a clean clone of commit 4b8d75f, with one exception noted under the table. In every transistor row the bandgap core, op-amp and ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and the estimated wire loads between blocks. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step, power-up, dip, top, model and trim benches set their own temperatures. The start-up and power-up benches run at 1.62 V at every corner.
@@ -241,7 +260,7 @@ Run the tests and the whole sign-off (this is what CI runs):
 
 CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 cores, before its planted faults, which take about ten minutes more. That is more than twice the 30 minutes that CI aims at, and more than the 1724 s to 1889 s of the runs before VALID (commits 2452910 and 3c7bc62). The two configurations run side by side. Most of the time is the trip bench, 35 runs of 5 to 15 minutes under that load (five corners and 30 samples, each run four searches of at most nine transients of the whole circuit with the extracted core, 16000 CPU seconds in all), then the trim bench (30 runs), the supply, supply-step and dip benches and the whole-circuit bench with its logic. The shorter searches took 2 min 41 s at tt against 3 min 41 s for the old ones on a lightly loaded machine, but under CI's load each trip run took 5 to 8 minutes at tt.
 
-`make BENCH CORNER=slow` runs one bench at one corner (`SAMPLES=30` adds the mismatch samples of its rows). `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
+`make BENCH CORNER=slow` runs one bench at one corner (`SAMPLES=30` adds the mismatch samples of its rows). `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. `make views` writes the Verilog views, and `make model-view` runs the behavioural model's bench. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
 
 ## Layout of the tree
 
@@ -249,9 +268,9 @@ CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 
 |---|---|
 | circuits/ | One hand-written subcircuit a file, and the top level notis.spice |
 | benches/ | ngspice decks, one for each bench of the sign-off, the block benches, and the deck bodies that the command benches run |
-| notis/ | Python: trip extraction, the check of a bench log for missing nodes, the runner for command benches, the whole-circuit, trim and model benches, the model of the trips, gm/ID tables, and the configurations of the runs outside CI |
+| notis/ | Python: trip extraction, the check of a bench log for missing nodes, the runner for command benches, the whole-circuit, trim and model benches, the model of the trips, gm/ID tables, the writer of the Verilog views, and the configurations of the runs outside CI |
 | rtl/ | notis_ctrl.sv |
-| tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three |
+| tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three, and the behavioural model's bench with its script |
 | flow/ | The OpenROAD flow script, its config.mk, the constraints and the per-corner timing read |
 | layout/ | The layout script of the drawn core |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list |

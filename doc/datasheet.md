@@ -51,6 +51,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
 | Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
 | Plots | `make plots`, the histogram from the trip run's 30 samples | 99c8243 |
+| Views | `signoff sim signoff/notis.toml views`, the behavioural model's bench in Icarus | c7e8086 |
 
 "Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks. Note that the sign-off's own table marks these rows "met on the schematic", because it counts a row as extracted only once every cell has a layout, and the start-up and comparators are not drawn.
 
@@ -161,6 +162,62 @@ The trim is a test at one temperature, and it must approach the rising trip from
 4. Keep the first code at which SHDN rises.
 
 The trimmed rising trip then lies within half a step of 105 C. A part whose SHDN is already high at +7, or still low at -8, is outside the trim range, which reaches about 10 C each way from the untrimmed trip. On 30 mismatch samples at tt (the stretch row, CI) the search kept codes from -3 to +1, and the trimmed rising trips lay between 104.37 C and 105.66 C.
+
+## Integration views
+
+`make views` writes two Verilog views of the macro into build/views/, and the default `make` writes them before its checks. Both come from notis/views.py, which takes the ports in the order of the top-level subcircuit's `.subckt notis` line and their directions from the pin table above, so neither view can drift from the schematic. The views are not committed.
+
+| File | View |
+|---|---|
+| notis.v | Black box for SoC netlists, marked `(* blackbox *)` |
+| notis_model.v | Behavioural model with the same ports, for simulations of the SoC |
+
+The macro's GDS and LEF will be written beside them (notis.gds and notis.lef) once the top cell is drawn.
+
+### Behavioural model
+
+The model follows a die temperature and a supply that the testbench sets by hierarchical assignment, for example `u_notis.die_temperature_c = 110.0;`. Its VDD and VSS ports are not read. Icarus 13 (`-g2012`) runs it, and Verilator 5.046 reads it with `--timing`.
+
+| Variable | Type | Default | Description |
+|---|---|---|---|
+| die_temperature_c | real | 27.0 | Die temperature in C |
+| supply_v | real | 1.8 | Supply of the macro in V. The defaults power the macro up at time 0 |
+
+Its figures are parameters whose defaults are written from this datasheet, so a testbench can override them, for example to run at the min or max of a row.
+
+| Parameter | Default taken from |
+|---|---|
+| SHUTDOWN_RISE_C, WARNING_RISE_C | Typ of the rising trips, untrimmed (Electrical characteristics) |
+| SHUTDOWN_HYSTERESIS_C, WARNING_HYSTERESIS_C | Typ of the hysteresis (Electrical characteristics) |
+| TRIM_STEP_C | Typ of the shutdown trip step (Electrical characteristics) |
+| VALID_HOLD_US | Typ of the VALID release (Electrical characteristics) |
+| SUPPLY_GOOD_V | Bottom of the VDD range (Pins) |
+
+The model behaves as follows.
+
+- While VALID is high, each flag rises when the die passes above its rising trip and falls when it passes below the rising trip less the hysteresis. The shutdown trips move by TRIM_STEP_C for each step of the signed code on TRIM3..TRIM0, and the warning trips do not move.
+- VALID is low while supply_v is below SUPPLY_GOOD_V, and rises VALID_HOLD_US after the supply last came up through it, after a power-up and after a dip alike. A dip inside the hold starts the hold again.
+- While VALID is low, WARN and SHDN are high. Each comparator's decision is set high whenever the supply is lost, so a power-up with the die inside a hysteresis band leaves that flag high until the die falls below the band.
+- With supply_v at 0 V or below, all three outputs are low.
+- A trim pin at x or z makes SHDN unknown while VALID is high.
+
+The model leaves out the following.
+
+- The spread of the part. Its trips are the typ figures, with no corner, mismatch or supply dependence, and without the shift from the resistor TC that ngspice drops (see the note below the electrical characteristics).
+- Time in the flags. The comparator's input filter and the output stages are not modelled, so a flag changes at the moment the temperature crosses its trip.
+- The part's supply sense. The part's VALID falls near 1.5 V, and the model's at the bottom of the supply range. The model counts its hold from the moment the supply reaches that level, so on the 10 us ramp to 1.62 V of the VALID release row it releases about 10 us later than the part, and after a dip it waits the whole release time where the part waits only its hold. Both errors are on the safe side.
+- The two open exceptions of a fast dip (see Power-up and reset). Below the threshold the model shows VALID low and both flags high.
+
+The model's bench (tb/notis_model_tb.sv in Icarus) ramps the die temperature through both trips in steps of 0.01 C, half a step off the hundredths of the table, and holds each step for 1 us. It steps the supply from 0 V to 1.8 V. With the die at 112 C it dips the supply to 1.3 V, 0.9 V and 0 V for 20 us with 1 us edges and twice to 1.5 V inside one hold, and with the die at 27 C to 1.3 V and 0 V. Last, it lowers the supply in steps of 1 mV held for 1 us each. Every 100 ns it checks that all outputs are low while unpowered, that VALID is high exactly when the supply has held above its threshold for the hold, that both flags are high while VALID is low, and that each flag is right while VALID is high with the die clear of both bands. The figures below are from the Views run, and each equals the table's within the bench's step.
+
+| Figure | Model | Datasheet |
+|---|---|---|
+| Shutdown trip, rising and falling, code 0000 | 106.01 C, 100.46 C | 106.01 C, 100.46 C (rising trip less the hysteresis) |
+| Warning trip, rising and falling | 80.91 C, 75.29 C | 80.91 C, 75.29 C |
+| Shutdown trip step, from codes -8 and +7 | 1.39 C | 1.39 C |
+| VALID release after a supply step | 29.8 us | 29.8 us |
+| Supply at which VALID falls | 1.620 V | 1.62 V |
+| Fail-safe check failures | 0 | |
 
 ## Changes from the 5 V detector
 

@@ -76,3 +76,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **A flag on its way between the rails would read as unknown.** The adc_bridge gives an unknown state between its two thresholds, and a flag crosses that band at every switch and during the supply ramp. Both thresholds are at half the supply, so a flag reads 0 or 1 as a real input would.
 - **The trim search's stop never fired.** The search stops its transient once SHDN rises, through `stop when` on a node equal to SHDN times a parameter that is cleared before the bisection that follows. The node was not among the deck's saved vectors, so the condition read a missing vector at every time point and the whole sequence ran. The node is now saved.
 - **An unknown VALID released the logic.** With the usual `if (!reset_request_n)` form of the reset synchroniser, a request at x takes the else branch, so a VALID at x or z read as valid and the filters cleared. The reset test counted 1920 deasserted outputs with that form. The reset branch is now the else, so that x or z reads as reset; Yosys still maps it to flops with an asynchronous reset.
+
+## Verilog views
+
+- **The model's first evaluation missed its inputs at time 0.** A block sensitive to the trim pins had still not run at 1 ns with the pins at 1000, because their first values arrived before the block was waiting on them, and the die temperature and supply, set where they are declared, raise no event at all. One evaluation block now takes every input, and `initial #0` forces its first pass once every process at time 0 has started.
+- **A delayed assignment released VALID early under Verilator.** The first model counted the supply's returns and released VALID with `holds_run <= #(hold) supply_returns`. Verilator 5.046 read the count when the assignment landed rather than when it was made, so after a second dip inside one hold VALID rose at the end of the first hold (Icarus was right). Each return now stamps its release time and forks a delayed event, and the release is judged against that time.
+- **SHDN sat at x once VALID first rose.** In Icarus 13, `$isunknown({TRIM3, TRIM2, TRIM1, TRIM0})` read 1 inside an `if` with every pin at 0, so the model took the trim pins as floating. The model bench counted a fail-safe failure at every sample after the release and found no shutdown trip. The pins are now copied into a signed register, and a floating pin is found by the XOR reduction of that register.
