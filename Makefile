@@ -1,6 +1,6 @@
 CORNER ?= tt
 SAMPLES ?= 0
-LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder
+LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder notis_comp notis_startup notis
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
 BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block
@@ -106,13 +106,13 @@ cases:
 
 # VIEWS FOR INTEGRATION
 # The black box and the behavioural model, written from the top-level subcircuit and the
-# datasheet's tables. The drawn top cell's GDS and LEF go here too once notis is drawn,
-# as build/views/notis.gds and build/views/notis.lef.
+# datasheet's tables, and the drawn macro's GDS and LEF abstract from the layout.
 VIEWS := build/views/notis.v build/views/notis_model.v
 
 .PHONY: views model-view
 
-views: $(VIEWS)
+views: $(VIEWS) layout
+	cp build/layout/notis.gds build/layout/notis.lef build/views/
 
 $(VIEWS) &: notis/views.py circuits/notis.spice doc/datasheet.md
 	python3 -m notis.views write build/views

@@ -28,7 +28,7 @@ proc notis_at {instance x y} {
 # Pins of the blocks in their own coordinates: the centre of an m3 strip at a
 # comparator's lower edge, of a strip at the ladder's edges, or a point on a core track.
 set notis_comp_pins {
-    VSS 29.5 IN 31.1 VDD 43.9 REFL 115.35 REFH 116.35 VALID 119.35 OUT 122.35 BIASP 123.35
+    VSS 31.1 IN 32.7 VDD 43.9 REFL 115.35 REFH 116.35 VALID 119.35 OUT 122.35 BIASP 123.35
 }
 set notis_comp_pin_width {VSS 1.0 IN 1.0 VDD 1.0}
 set notis_ladder_pins {VREF 3.73 VDD 29.25 TSH 59.48 VSS 70.62 TRIM0 104.84 TWH 107.68
