@@ -23,14 +23,29 @@ XLOADP flagb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd
 XLOADN flagb out 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 CLOAD out 0 20f
 
+* REPLICAS
+* The cell is simulated from its extraction, which renumbers its devices, so the tail
+* current and the pair's VDSAT are read from copies of XMTAIL, XMIN and XMREF in the
+* bench. Their terminals follow the cell's labelled nets through unity-gain sources, so
+* they load nothing, and they match the cell's devices at every corner without mismatch.
+ECOPYBIAS copy_biasp 0 biasp 0 1
+ECOPYTAIL copy_tail 0 xcomp.tail 0 1
+ECOPYLEFT copy_left 0 xcomp.left 0 1
+ECOPYSTAGE1 copy_stage1 0 xcomp.stage1 0 1
+ECOPYIN copy_in 0 xcomp.in_filtered 0 1
+ECOPYREF copy_ref 0 xcomp.ref_filtered 0 1
+ECOPYVDD copy_vdd 0 vdd_comp 0 1
+XREPTAIL copy_tail copy_biasp copy_vdd copy_vdd sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.73 as=0.73 pd=5.58 ps=5.58
+XREPIN copy_left copy_in copy_tail copy_vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XREPREF copy_stage1 copy_ref copy_tail copy_vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
 .ic v(xcomp.state)={out0} v(xcomp.outb)={outb0} v(xcomp.ref)={ref0}
 
 .control
 set num_threads=1
-save v(supply) v(vdd_comp) v(out) v(xcomp.tail) v(xcomp.ref) i(vmeter)
-save @m.xcomp.xmtail.msky130_fd_pr__pfet_01v8[id]
-save @m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(supply) v(vdd_comp) v(out) v(xcomp.tail) v(xcomp.ref) v(xcomp.left) v(xcomp.stage1) i(vmeter)
+save @m.xreptail.msky130_fd_pr__pfet_01v8[id]
+save @m.xrepin.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrepref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 op
 let vsupply = v(supply)
 let vhalf = vsupply / 2
@@ -134,12 +149,13 @@ foreach temperature 105 80
   option temp=$temperature
   tran 5n 1u
   let tail_vsd = v(vdd_comp)[0] - v(xcomp.tail)[0]
-  let tail_current = @m.xcomp.xmtail.msky130_fd_pr__pfet_01v8[id] * 1e6
+  let last = length(v(out)) - 1
+  let tail_current = @m.xreptail.msky130_fd_pr__pfet_01v8[id] * 1e6
   set tail_vsd = "$&tail_vsd"
 
   * input pair margin: VSD - VDSAT of the worse device
-  let margin_in = abs(@m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xmin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let margin_ref = abs(@m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcomp.xmref.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_in = v(xcomp.tail)[last] - v(xcomp.left)[last] - abs(@m.xrepin.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let margin_ref = v(xcomp.tail)[last] - v(xcomp.stage1)[last] - abs(@m.xrepref.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let pair_margin = margin_in
   if margin_ref lt margin_in
     let pair_margin = margin_ref

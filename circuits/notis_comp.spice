@@ -17,8 +17,37 @@ XMREF stage1 ref_filtered tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=6 ad=17.4 
 * drew that charge through the ladder and VREF still moved 0.26 % at 150 us. A longer
 * filter holds the flags back after power-up at the hot crossings. The capacitor is small
 * and the resistors long because the held capacitor loads the taps (see FILTER HOLD).
-XRFIN IN in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1225 ; 9.1 MOhm
-XRFREF ref ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1225
+* Each resistor is 14 series units of 87.5 um, interleaved with the other's in one
+* array, because a 1225 um bar cannot be drawn beside the pair. The extra heads lower
+* the total by 0.03 %.
+XRFIN1 IN in_unit1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5 ; 9.1 MOhm in all
+XRFIN2 in_unit1 in_unit2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN3 in_unit2 in_unit3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN4 in_unit3 in_unit4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN5 in_unit4 in_unit5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN6 in_unit5 in_unit6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN7 in_unit6 in_unit7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN8 in_unit7 in_unit8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN9 in_unit8 in_unit9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN10 in_unit9 in_unit10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN11 in_unit10 in_unit11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN12 in_unit11 in_unit12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN13 in_unit12 in_unit13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFIN14 in_unit13 in_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF1 ref ref_unit1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF2 ref_unit1 ref_unit2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF3 ref_unit2 ref_unit3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF4 ref_unit3 ref_unit4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF5 ref_unit4 ref_unit5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF6 ref_unit5 ref_unit6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF7 ref_unit6 ref_unit7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF8 ref_unit7 ref_unit8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF9 ref_unit8 ref_unit9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF10 ref_unit9 ref_unit10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF11 ref_unit10 ref_unit11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF12 ref_unit11 ref_unit12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF13 ref_unit12 ref_unit13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
+XRFREF14 ref_unit13 ref_filtered VSS sky130_fd_pr__res_xhigh_po w=0.35 l=87.5
 XCFILTER in_filtered ref_filtered sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; 0.45 pF
 
 * MIRROR LOAD
@@ -90,10 +119,4 @@ XMOUTP2 OUT armed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMOUTN1 OUT outb outn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMOUTN2 outn armed VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-CWSTAGE1 stage1 VSS 10f ; wire load
-CWSTAGE2 stage2 VSS 10f ; wire load
-CWREF ref VSS 20f ; wire load
-CWSTATE state VSS 10f ; wire load
-CWOUT OUT VSS 20f ; wire load
 .ends
