@@ -183,9 +183,9 @@ proc notis_comp_pair_row {order y0} {
         # Gate bar over both fingers, to the gate bus of its device
         notis_paint m1 [expr {$x - 6.125}] [expr {$y0 + $w / 2.0 + 0.205}] [expr {$x + 6.125}] $gate_top
         if {$device eq "A"} {
-            set bus_top [expr {$y0 + 5.5}]
-        } else {
             set bus_top [expr {$y0 + 6.5}]
+        } else {
+            set bus_top [expr {$y0 + 5.5}]
         }
         notis_paint m1 [expr {$x - 3.15}] [expr {$gate_top - 0.2}] [expr {$x - 2.85}] $bus_top
         notis_comp_via1 [expr {$x - 3.0}] [expr {$bus_top - 0.25}]
@@ -216,10 +216,18 @@ proc notis_comp_pair_row {order y0} {
         set bus [notis_comp_pair_bus $net $y0]
         notis_comp_feed $net $end [expr {$bus - 0.25}] [expr {$bus + 0.25}]
     }
-    notis_comp_feed in_filtered $end [expr {$y0 + 4.95}] [expr {$y0 + 5.55}]
-    notis_comp_feed ref_filtered $end [expr {$y0 + 5.95}] [expr {$y0 + 6.55}]
+    notis_comp_feed ref_filtered $end [expr {$y0 + 4.95}] [expr {$y0 + 5.55}]
+    notis_comp_feed in_filtered $end [expr {$y0 + 5.95}] [expr {$y0 + 6.55}]
+
+    # XMREF's drains couple about 6 fF of stage1 onto ref_filtered, and the first stage's
+    # gain multiplies it into the filter near the trip (a step across the band took 98 us
+    # against 57 us on the schematic). A stage1 strip beside the in_filtered bus couples
+    # the same onto the other side, so that the two cancel in the difference.
+    notis_comp_feed stage1 [notis_comp_neutral_end] [expr {$y0 + 6.9}] [expr {$y0 + 7.2}]
     return $half
 }
+
+proc notis_comp_neutral_end {} { return 76.0 }
 
 # Drain and tail buses run under each row, clear of the gates, so that no output crosses
 # the filtered nodes
@@ -240,7 +248,7 @@ proc notis_comp_pair {} {
     set half [notis_comp_pair_row BAAB $lower]
 
     set bottom [expr {$lower - 7.5}]
-    set top [expr {$upper + 7.22}]
+    set top [expr {$upper + 7.9}]
     notis_tap_ring nwell $x0 [expr {($bottom + $top) / 2.0}] [expr {2.0 * $half}] [expr {$top - $bottom}]
 
     # Well tie

@@ -93,19 +93,23 @@ The macro's VALID output is low while its flags cannot be trusted (unpowered, du
 
 ## Layout
 
-The bandgap core, the op-amp and the ladder are drawn by one Magic script, layout/notis_core.tcl, with the kit's device generators. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
+The bandgap core, the op-amp, the ladder and the comparator are drawn by Magic scripts with the kit's device generators, one file a block under layout/, with the shared procedures in layout/common.tcl. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
 
 | Cell | Size | Matching as drawn |
 |---|---|---|
 | notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it, Q3 beside it. R1, R2 and Rs as one interleaved array of 28 units in one orientation, with a shorted dummy at each end. M1 to M4 in one row of four fingers each, in the order M2 M3 M1 M4 M4 M1 M3 M2, with dummy fingers at both ends |
 | notis_opamp | 178.5 um x 198.0 um | Input pair as 16 fingers of w 20 each, ABBA ABBA ABBA ABBA above BAAB BAAB BAAB BAAB. Load mirror ABBA. Bias, tail and second-stage source as fingers of one width on one diffusion. Cc as six 30 um x 30 um MIM units |
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation in chain order, the short units around the taps between the long groups, a shorted dummy at each end. The trim selector beside the fine section |
+| notis_comp | 130.2 um x 97.2 um | Input pair as four units of two fingers (w 7.5) for each device, ABBA above BAAB, with a dummy at each end of both rows, in one n-well on VDD. Load mirror as the two fingers of one device around a shared source, with dummies. Each 9.1 MOhm filter resistor as 14 series units of 87.5 um, the two interleaved in one array with a shorted dummy at each end, and both MIM capacitors over the array |
 
 ![notis_bgr](doc/notis_bgr.png)
 ![notis_opamp](doc/notis_opamp.png)
 ![notis_ladder](doc/notis_ladder.png)
+![notis_comp](doc/notis_comp.png)
 
-Every port and every inner net that a bench names is labelled on metal. All three are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
+One drawn notis_comp (12652 um2) serves both comparators. Its small devices (gain stage, inverters, tap and filter switches, VALID buffers, release delay and output NAND) stand in one row of pfets over one row of nfets, each net on an m2 track of its own in each channel, and the nets between blocks run on m3 trunks beside the filter array. A 1225 um resistor cannot stand beside the pair, so each filter resistor is split into 14 units in the schematic as well, which lowers it by 0.03 %. The filtered nodes hold the input difference at high impedance, so their trunks and tracks run between their own two inputs, with release and the pair's outputs further off.
+
+Every port and every inner net that a bench names is labelled on metal. All four are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
 
 ## Results
 

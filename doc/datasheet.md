@@ -123,13 +123,14 @@ The drawn-core row is the one row of the drawn core's own configuration. It is m
 
 ## Layout
 
-The bandgap core, the op-amp and the ladder are drawn by one Magic script with the kit's device generators (`make layout`). The pictures are drawn from the GDS by doc/layout_png.py.
+The bandgap core, the op-amp, the ladder and the comparator are drawn by Magic scripts with the kit's device generators (`make layout`). One drawn comparator serves both flags. The pictures are drawn from the GDS by doc/layout_png.py.
 
 | Cell | Size | Matching |
 |---|---|---|
 | notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it. R1, R2 and the PTAT string as one interleaved array of 28 units in one orientation, with a dummy at each end. M1 to M4 interdigitated, with dummy fingers |
 | notis_opamp | 178.5 um x 198.0 um | Input pair and load mirror in common centroid. Cc as six MIM units |
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation, a dummy at each end, the trim selector beside the fine section |
+| notis_comp | 130.2 um x 97.2 um | Input pair in common centroid with dummies, load mirror beside it. Both filter resistors as one interleaved array of 28 units with a dummy at each end, both MIM capacitors over it |
 
 ![notis_bgr](notis_bgr.png)
 
@@ -142,6 +143,10 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script with t
 ![notis_ladder](notis_ladder.png)
 
 *Figure 8. notis_ladder.*
+
+![notis_comp](notis_comp.png)
+
+*Figure 9. notis_comp.*
 
 ## Power-up and reset
 
