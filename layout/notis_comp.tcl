@@ -2,13 +2,11 @@ source [file join [file dirname [info script]] common.tcl]
 
 # FLOORPLAN
 
-# The filter array stands on the left with both capacitors over it. Vertical m3 trunks
-# beside it carry the nets between blocks, and the pair, its load and the small devices
-# are stacked on the right, small devices at the bottom.
-# The filtered nodes hold the comparator's input difference at high impedance, so their
-# trunks stand between the two filter inputs, and release, which swings the whole supply
-# as VALID rises, stands furthest from them. The pair's outputs keep away as well, because
-# stage1 couples back onto the gates with the gain of the first stage.
+# The filter array stands on the left with both capacitors over it, m3 trunks beside it
+# carry the nets between blocks, and the pair, its load and the small devices are stacked
+# on the right. The filtered nodes sit at high impedance, so their trunks stand between
+# the two filter inputs and away from release, which swings the whole supply, and from
+# the pair's outputs.
 proc notis_comp_trunk {net} {
     return [dict get {
         release 29.5 VSS 31.1 IN 32.7 in_filtered 34.3 ref_filtered 35.9 ref 37.5
@@ -173,7 +171,6 @@ proc notis_comp_pair_centre {} { return [list [expr {[notis_comp_stack_x] + 34.7
 proc notis_comp_pair_row {order y0} {
     lassign [notis_comp_pair_centre] x0
     set gate_top [expr {$y0 + 4.5}]
-    set drains {}
     for {set k 0} {$k < 4} {incr k} {
         set device [string index $order $k]
         set w [notis_comp_pair_width $device]
@@ -219,10 +216,9 @@ proc notis_comp_pair_row {order y0} {
     notis_comp_feed ref_filtered $end [expr {$y0 + 4.95}] [expr {$y0 + 5.55}]
     notis_comp_feed in_filtered $end [expr {$y0 + 5.95}] [expr {$y0 + 6.55}]
 
-    # XMREF's drains couple about 6 fF of stage1 onto ref_filtered, and the first stage's
-    # gain multiplies it into the filter near the trip (a step across the band took 98 us
-    # against 57 us on the schematic). A stage1 strip beside the in_filtered bus couples
-    # the same onto the other side, so that the two cancel in the difference.
+    # XMREF's drains couple about 6 fF of stage1 onto ref_filtered, which the first stage's
+    # gain multiplies into the filter near the trip. This stage1 strip beside the in_filtered
+    # bus couples as much onto the other side, so that the two cancel in the difference.
     notis_comp_feed stage1 [notis_comp_neutral_end] [expr {$y0 + 6.9}] [expr {$y0 + 7.2}]
     return $half
 }
@@ -381,7 +377,6 @@ proc notis_comp_logic {} {
     # Devices, stubs and the points each track must reach
     set reach [dict create]
     set x $x_start
-    set slot 0
     foreach entry [notis_comp_slots] {
         lassign $entry pfet nfet
         set half 0.0
@@ -444,7 +439,6 @@ proc notis_comp_logic {} {
             dict lappend reach [list middle $gate] $x
         }
         set x [expr {$x + $half + 0.6}]
-        incr slot
     }
     set x_end $x
 
@@ -475,25 +469,23 @@ proc notis_comp_logic {} {
     set climbs [dict create]
     dict for {key points} $reach {
         lassign $key channel net
-        if {1} {
-            if {[dict exists $jumper_x $net]} {
-                set x_climb [dict get $jumper_x $net]
-            } elseif {![catch {notis_comp_trunk $net}]} {
-                set x_climb [notis_comp_trunk $net]
-            } else {
-                set x_climb ""
-            }
-            set y [dict get $track_y $channel $net]
-            set low [tcl::mathfunc::min {*}$points]
-            set high [tcl::mathfunc::max {*}$points]
-            if {$x_climb ne ""} {
-                set low [expr {min($low, $x_climb)}]
-                set high [expr {max($high, $x_climb)}]
-                notis_via via2 $x_climb $y 0.32 0.32 {0.04 0} 0.04
-                dict lappend climbs $net $y
-            }
-            notis_paint m2 [expr {$low - 0.16}] [expr {$y - 0.13}] [expr {$high + 0.16}] [expr {$y + 0.13}]
+        if {[dict exists $jumper_x $net]} {
+            set x_climb [dict get $jumper_x $net]
+        } elseif {![catch {notis_comp_trunk $net}]} {
+            set x_climb [notis_comp_trunk $net]
+        } else {
+            set x_climb ""
         }
+        set y [dict get $track_y $channel $net]
+        set low [tcl::mathfunc::min {*}$points]
+        set high [tcl::mathfunc::max {*}$points]
+        if {$x_climb ne ""} {
+            set low [expr {min($low, $x_climb)}]
+            set high [expr {max($high, $x_climb)}]
+            notis_via via2 $x_climb $y 0.32 0.32 {0.04 0} 0.04
+            dict lappend climbs $net $y
+        }
+        notis_paint m2 [expr {$low - 0.16}] [expr {$y - 0.13}] [expr {$high + 0.16}] [expr {$y + 0.13}]
     }
     dict for {net heights} $climbs {
         if {[dict exists $jumper_x $net]} {

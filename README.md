@@ -156,6 +156,19 @@ The four mismatch rows come from `signoff sim signoff/notis.toml trip supply mod
 
 The sign-off of notis on 4b8d75f ran its rows in 4089 s and was stopped during the planted faults, because it could no longer pass: sample 13 of the trip bench failed its shutdown falling search at 100.177 C on a transient whose operating point put the comparator's tap node at 2.74 V, on a false branch of the 9.1 MOhm filter resistor's body, so the four mismatch rows read no value. A retry 2 mC away met the same branch four times, so each comparator's tap and filter nodes are now given starting guesses at its selected tap before every transient (commit 99c8243), and sample 13 then passed every search with no retry. Of the planted faults, the filter switches left open fail the hot power-up row (hot flag at -0.003 of the supply at tt, slow and fs in a copy run outside CI), and VALID ignored by notis_ctrl fails the logic row (6317 failures in a copy run outside CI). The drawn core's configuration, notis_core, ended SIGNOFF OPEN on the same run: DRC, LVS, extraction and its layout fault pass for the three drawn cells, and its one row stands in signoff/pending with a reason that starts with 'tool:', because signoff counts it as extracted only once the start-up and the comparators are drawn too.
 
+notis_comp was drawn after the runs above (commit cce46d1), and both configurations now simulate it from its extraction. On that commit, one bench at a time at tt (`signoff sim signoff/notis.toml BENCH --corner tt --samples 0`, and the trip of signoff/notis_core.toml), every row read as before, met except for the open VALID row of the dips:
+
+| Bench at tt, comparator extracted | Figures |
+|---|---|
+| trip | Shutdown 106.00 C rising, 5.55 C of hysteresis; warning 80.90 C, 5.62 C |
+| trip of notis_core | Shutdown 106.00 C rising |
+| comp_block | Offset 0.038 mV and 0.040 mV, pair margin 309 mV for both, a step across the band resolved in 64.9 us (57.3 us on the schematic) |
+| supply_step | No flag change, filtered inputs at least 2.36 mV from a change |
+| powerup_hot | Lowest hot flag 0.9995 of the supply, cold flag valid at 26.5 us |
+| dip | Lowest SHDN 0.9995 of the supply, flags valid 21.4 us after the supply returns, VALID high for 0.69 us at the bottom (the open row below) |
+
+The other corners and the mismatch samples have not yet been run with the drawn comparator. The pair's margin is now taken from the cell's labelled nets, with VDSAT from replicas of the pair in the bench, because the extraction renumbers the devices.
+
 Three rows of the project's own are still missed and stand in signoff/pending with their best figures: VREF's peak at the corners where the core starts during the ramp, a short drop of SHDN on the falling edge of a fast dip at fast and fs before VALID falls, and VALID reading above half of a supply that has fallen below 1 V at -40 C. The start-up notes in doc/failures.md record the attempts on each.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The model adds the kit's coefficient back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip (see Model below).
@@ -257,7 +270,7 @@ CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 
 | rtl/ | notis_ctrl.sv |
 | tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three |
 | flow/ | The OpenROAD flow script, its config.mk, the constraints and the per-corner timing read |
-| layout/ | The layout script of the drawn core |
+| layout/ | The layout scripts, one a drawn block, and their shared procedures (common.tcl) |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, the cases that the project writes (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet, design review table, design failures, the plots with their script, and the layout pictures with theirs |

@@ -97,7 +97,9 @@ The trips move by less than 0.6 C across the corners because ngspice drops the t
 
 The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 70 uV to 90 uV of noise, so chatter from noise alone is negligible, except for one figure not yet explained: at fs the .noise run at the falling shutdown crossing reads 33.5 mV at the input, which stands open in signoff/pending.
 
-The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up and the comparators are schematics.
+The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up is a schematic.
+
+The comparator has since been drawn (commit cce46d1). On its extraction at tt the offsets read 0.038 mV and 0.040 mV, the pair margin 309 mV, the rising trips 106.00 C and 80.90 C with 5.55 C and 5.62 C of hysteresis, and the supply-step, hot power-up and dip rows hold as in the table (single runs at tt with `signoff sim ... --corner tt --samples 0`). The other corners are not yet run on it.
 
 ## Typical curves
 

@@ -42,6 +42,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **A DC sweep gave random hysteresis.** Inside the band ngspice jumped between the two stable states. Every trip is now found by bisection over state-started transients.
 - **Comparator offset of 0.24 mV to 0.49 mV.** A 1.0/5 gain-stage NMOS was mismatched to the mirror load's current density. At 1.1/5 the systematic offset is under 0.08 mV at every corner.
 - **A 254-unit ladder made every transient 20 to 70 times slower.** Each unit is a behavioural resistor. The long groups above and below the taps now use units eight times as long, of the same width, and the taps keep the short unit (50 instances in place of 256).
+- **The mirror load's gate bar stopped short of its diode.** In the first drawn comparator the bar over the gates of XMLOADD and XMLOAD ended 0.05 um inside the outer drain column that makes the diode, so LVS found left split into two nets. The bar now covers that column.
+- **release ran beside ref_filtered.** In the first floorplan the release trunk stood next to the ref_filtered trunk, and the extraction coupled 5.8 fF from release onto ref_filtered against 0.4 fF onto in_filtered. release swings the whole supply just after the filter switches open, which would put an estimated 11 mV on the held difference, more than the 9 mV band. The trunks and tracks are now ordered so that each filtered node lies between the two filter inputs, and release couples 0.3 fF onto each.
+- **The extracted comparator resolved a step across the band in 98.8 us** against 57.3 us on the schematic (comp_block at tt). The pair's drain buses ran over the fingers, and with XMREF's own drain columns they coupled 9.0 fF of stage1 onto ref_filtered against 3.1 fF onto in_filtered. Near the trip the first stage's gain multiplies that difference into the filter. Moving the buses under the rows left the difference as it was (6.4 fF against 0.3 fF), because the rest is the drain columns' fringe to their own gates. A stage1 strip beside the in_filtered bus now couples 6.1 fF onto in_filtered against 5.8 fF onto ref_filtered, and the step resolves in 64.9 us.
 
 ## Benches
 
@@ -55,6 +58,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **The shorter trip search first ran twice as long as the old one.** At tt it took 6 min 45 s against 3 min 41 s for 13 transients a search. A plain operating point within a few degrees of the warning comparator's threshold fell back on true gmin stepping, about 8 s each against 0.2 s elsewhere and 1.3 s for a 10 us transient, and a bisection over operating points puts most of its points there. Neither a reset before each point nor another order of the points changed that. The searched states are now also given as nodesets (the same nodes and values as the .ic), which brings those points at tt to about 0.2 s, and the crossing is found along the line between the bracket's ends in about five operating points instead of fourteen. The run at tt then took 2 min 41 s. At the slow corner nearly every plain operating point still needs gmin stepping (4 s to 8 s), so there the search gains less (7 min 13 s against 8 min 47 s).
 - **ngspice's `echo` drops commas.** The closing line of a search printed its counts as "9 transients 0 reruns 23 operating points", and the trip extraction rejected it. The line joins the counts with words.
 - **`.if` in a deck loses the kit's model parameters** in ngspice 45 ("Undefined parameter crdlm3"). No deck uses `.if`.
+- **The comparator bench probed devices that the extraction renumbers.** With notis_comp drawn, ngspice stopped on `@m.xcomp.xmin...` with "no such device", and no comparator row read a value. The bench now takes the pair's VSD from the cell's labelled nets, and the tail current and VDSAT from replicas of XMTAIL, XMIN and XMREF whose terminals follow those nets through unity-gain sources. At tt the margin reads 309 mV, as on the schematic.
 - **A trip step started with the comparator's tap node at 2.74 V.** In CI on 4b8d75f, sample 13 at tt failed its shutdown falling search at 100.177 C: the transient's own operating point, with the state held by .ic, put REF on a false branch of the 9.1 MOhm filter resistor's body, and the extraction rejected the step, so every mismatch row read no value. The search judged only VREF at the start of a transient before it accepted the step. It now also moves a step whose REF starts more than 1 mV off the selected tap by 2 mC and runs it again, and the extraction still fails a search that runs out of tries.
 
 ## Corners, trim and the drawn core
