@@ -98,7 +98,9 @@ The trips move by less than 0.6 C across the corners because ngspice drops the t
 
 The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 70 uV to 90 uV of noise, so chatter from noise alone is negligible, except for one figure not yet explained: at fs the .noise run at the falling shutdown crossing reads 33.5 mV at the input, which stands open in signoff/pending.
 
-The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up and the comparators are schematics.
+The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up is a schematic.
+
+The comparator has since been drawn (commit cce46d1). On its extraction at tt the offsets read 0.038 mV and 0.040 mV, the pair margin 309 mV, the rising trips 106.00 C and 80.90 C with 5.55 C and 5.62 C of hysteresis, and the supply-step, hot power-up and dip rows hold as in the table (single runs at tt with `signoff sim ... --corner tt --samples 0`). The other corners are not yet run on it.
 
 ## Typical curves
 
@@ -124,13 +126,14 @@ The drawn-core row is the one row of the drawn core's own configuration. It is m
 
 ## Layout
 
-The bandgap core, the op-amp and the ladder are drawn by one Magic script with the kit's device generators (`make layout`). The pictures are drawn from the GDS by doc/layout_png.py.
+The bandgap core, the op-amp, the ladder and the comparator are drawn by Magic scripts with the kit's device generators (`make layout`). One drawn comparator serves both flags. The pictures are drawn from the GDS by doc/layout_png.py.
 
 | Cell | Size | Matching |
 |---|---|---|
 | notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it. R1, R2 and the PTAT string as one interleaved array of 28 units in one orientation, with a dummy at each end. M1 to M4 interdigitated, with dummy fingers |
 | notis_opamp | 178.5 um x 198.0 um | Input pair and load mirror in common centroid. Cc as six MIM units |
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation, a dummy at each end, the trim selector beside the fine section |
+| notis_comp | 130.2 um x 97.2 um | Input pair in common centroid with dummies, load mirror beside it. Both filter resistors as one interleaved array of 28 units with a dummy at each end, both MIM capacitors over it |
 
 ![notis_bgr](notis_bgr.png)
 
@@ -143,6 +146,10 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script with t
 ![notis_ladder](notis_ladder.png)
 
 *Figure 8. notis_ladder.*
+
+![notis_comp](notis_comp.png)
+
+*Figure 9. notis_comp.*
 
 ## Power-up and reset
 
