@@ -93,19 +93,23 @@ The macro's VALID output is low while its flags cannot be trusted (unpowered, du
 
 ## Layout
 
-Each drawn block has its own Magic script, layout/CELL.tcl, which draws it with the kit's device generators and the few procedures shared in layout/common.tcl. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
+The bandgap core, the op-amp, the ladder and the comparator are drawn by Magic scripts with the kit's device generators, one file a block under layout/, with the shared procedures in layout/common.tcl. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
 
 | Cell | Size | Matching as drawn |
 |---|---|---|
 | notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it, Q3 beside it. R1, R2 and Rs as one interleaved array of 28 units in one orientation, with a shorted dummy at each end. M1 to M4 in one row of four fingers each, in the order M2 M3 M1 M4 M4 M1 M3 M2, with dummy fingers at both ends |
 | notis_opamp | 178.5 um x 198.0 um | Input pair as 16 fingers of w 20 each, ABBA ABBA ABBA ABBA above BAAB BAAB BAAB BAAB. Load mirror ABBA. Bias, tail and second-stage source as fingers of one width on one diffusion. Cc as six 30 um x 30 um MIM units |
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation in chain order, the short units around the taps between the long groups, a shorted dummy at each end. The trim selector beside the fine section |
+| notis_comp | 130.2 um x 97.2 um | Input pair as four units of two fingers (w 7.5) for each device, ABBA above BAAB, with a dummy at each end of both rows, in one n-well on VDD. Load mirror as the two fingers of one device around a shared source, with dummies. Each 9.1 MOhm filter resistor as 14 series units of 87.5 um, the two interleaved in one array with a shorted dummy at each end, and both MIM capacitors over the array |
 
 ![notis_bgr](doc/notis_bgr.png)
 ![notis_opamp](doc/notis_opamp.png)
 ![notis_ladder](doc/notis_ladder.png)
+![notis_comp](doc/notis_comp.png)
 
-Every port and every inner net that a bench names is labelled on metal. All three are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
+One drawn notis_comp (12652 um2) serves both comparators. Its small devices (gain stage, inverters, tap and filter switches, VALID buffers, release delay and output NAND) stand in one row of pfets over one row of nfets, each net on an m2 track of its own in each channel, and the nets between blocks run on m3 trunks beside the filter array. A 1225 um resistor cannot stand beside the pair, so each filter resistor is split into 14 units in the schematic as well, which lowers it by 0.03 %. The filtered nodes hold the input difference at high impedance, so their trunks and tracks run between their own two inputs, with release and the pair's outputs further off.
+
+Every port and every inner net that a bench names is labelled on metal. All four are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
 
 ## Views
 
@@ -170,6 +174,19 @@ The figures below come from the CI script, `.ci/run`, run on a clean clone of co
 The four mismatch rows come from `signoff sim signoff/notis.toml trip supply model --samples 30 -j 8`, run outside CI on commit 99c8243, whose trip search gives each comparator's tap and filter nodes starting guesses (below). All 35 trip runs of that sim passed, with no step retried; supply and model were stopped unrun for want of time. Its five corners and the 29 samples that CI finished agree with the CI run within 0.003 C. The draw is that of the default seed (seed 1), but the VALID circuits changed the netlist, so the samples differ from those of the runs before.
 
 The sign-off of notis on 4b8d75f ran its rows in 4089 s and was stopped during the planted faults, because it could no longer pass: sample 13 of the trip bench failed its shutdown falling search at 100.177 C on a transient whose operating point put the comparator's tap node at 2.74 V, on a false branch of the 9.1 MOhm filter resistor's body, so the four mismatch rows read no value. A retry 2 mC away met the same branch four times, so each comparator's tap and filter nodes are now given starting guesses at its selected tap before every transient (commit 99c8243), and sample 13 then passed every search with no retry. Of the planted faults, the filter switches left open fail the hot power-up row (hot flag at -0.003 of the supply at tt, slow and fs in a copy run outside CI), and VALID ignored by notis_ctrl fails the logic row (6317 failures in a copy run outside CI). The drawn core's configuration, notis_core, ended SIGNOFF OPEN on the same run: DRC, LVS, extraction and its layout fault pass for the three drawn cells, and its one row stands in signoff/pending with a reason that starts with 'tool:', because signoff counts it as extracted only once the start-up and the comparators are drawn too.
+
+notis_comp was drawn after the runs above (commit cce46d1), and both configurations now simulate it from its extraction. On that commit, one bench at a time at tt (`signoff sim signoff/notis.toml BENCH --corner tt --samples 0`, and the trip of signoff/notis_core.toml), every row read as before, met except for the open VALID row of the dips:
+
+| Bench at tt, comparator extracted | Figures |
+|---|---|
+| trip | Shutdown 106.00 C rising, 5.55 C of hysteresis; warning 80.90 C, 5.62 C |
+| trip of notis_core | Shutdown 106.00 C rising |
+| comp_block | Offset 0.038 mV and 0.040 mV, pair margin 309 mV for both, a step across the band resolved in 64.9 us (57.3 us on the schematic) |
+| supply_step | No flag change, filtered inputs at least 2.36 mV from a change |
+| powerup_hot | Lowest hot flag 0.9995 of the supply, cold flag valid at 26.5 us |
+| dip | Lowest SHDN 0.9995 of the supply, flags valid 21.4 us after the supply returns, VALID high for 0.69 us at the bottom (the open row below) |
+
+The other corners and the mismatch samples have not yet been run with the drawn comparator. The pair's margin is now taken from the cell's labelled nets, with VDSAT from replicas of the pair in the bench, because the extraction renumbers the devices.
 
 Three rows of the project's own are still missed and stand in signoff/pending with their best figures: VREF's peak at the corners where the core starts during the ramp, a short drop of SHDN on the falling edge of a fast dip at fast and fs before VALID falls, and VALID reading above half of a supply that has fallen below 1 V at -40 C. The start-up notes in doc/failures.md record the attempts on each.
 
