@@ -3,6 +3,7 @@ SAMPLES ?= 0
 LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder notis_comp notis_startup notis
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
+MACRO := signoff/notis_macro.toml
 BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block
 CROSSINGS := ss_125c_1v62 ff_m40c_1v98 ff_125c_1v62 ss_m40c_1v62_rc_low ff_125c_1v98_rc_high
 CROSSING_BENCHES := bgr_block opamp_block comp_block ladder_taps startup
@@ -66,15 +67,17 @@ plots: layout
 test:
 	python3 -m pytest -q tests
 
-# The two configurations run side by side, because the drawn core's DRC, LVS and
-# extraction leave most cores idle. The core's report is printed once the whole
-# circuit's is done, and either verdict's failure fails the target.
+# The three configurations run side by side, because DRC, LVS and extraction leave most
+# cores idle. The drawn core's and the macro's reports are printed once the whole
+# circuit's is done, and any verdict's failure fails the target.
 signoff: layout
 	signoff run $(CORE) > build/signoff-core.log 2>&1 & core=$$!; \
+	signoff run $(MACRO) > build/signoff-macro.log 2>&1 & macro=$$!; \
 	signoff run $(CONFIG); main=$$?; \
 	wait $$core; core_status=$$?; \
-	cat build/signoff-core.log; \
-	test $$core_status = 0 -a $$main = 0
+	wait $$macro; macro_status=$$?; \
+	cat build/signoff-macro.log build/signoff-core.log; \
+	test $$core_status = 0 -a $$macro_status = 0 -a $$main = 0
 
 check: test signoff
 

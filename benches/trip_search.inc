@@ -188,8 +188,19 @@ foreach direction $directions
       * nodes outside the rails
       let top = $supply + 0.05
       let outside = 0
-      foreach node vref vptat pg ibop va vb xbgr.e2 xbgr.e3 tsh tsl twh twl xladder.fine20 xladder.base_fine xopamp.first xopamp.mirror xopamp.pbias xopamp.tail
+      * Each block's nodes in a loop of their own, so that the paths still name nets in a
+      * flat extraction of the whole macro, where xbgr.e2 becomes xbgr_e2.
+      foreach node vref vptat pg ibop va vb tsh tsl twh twl
         let outside = outside + (v(xdut.{$node}) gt top) + (v(xdut.{$node}) lt -0.05)
+      end
+      foreach node e2 e3
+        let outside = outside + (v(xdut.xbgr.{$node}) gt top) + (v(xdut.xbgr.{$node}) lt -0.05)
+      end
+      foreach node fine20 base_fine
+        let outside = outside + (v(xdut.xladder.{$node}) gt top) + (v(xdut.xladder.{$node}) lt -0.05)
+      end
+      foreach node first mirror pbias tail
+        let outside = outside + (v(xdut.xopamp.{$node}) gt top) + (v(xdut.xopamp.{$node}) lt -0.05)
       end
       let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
       if plausible gt 0
@@ -240,7 +251,11 @@ foreach direction $directions
           * The comparator's tap node can land on a false branch of the filter resistor's
           * body in the transient's own operating point (REF near 2.7 V in one draw).
           let vref_start = v(xdut.vref)[0]
-          let tap_start = v(xdut.x{$flag}.ref)[0]
+          if $flag_differs = 0
+            let tap_start = v(xdut.xshdn.ref)[0]
+          else
+            let tap_start = v(xdut.xwarn.ref)[0]
+          end
           if (abs(vref_start - $vref_settled) lt 0.5e-3 * $vref_settled) and (abs(tap_start - $tap) lt 1e-3)
             set good = 1
           else
@@ -361,7 +376,11 @@ foreach direction $directions
         end
         let out_start = out[0]
         let vref_start = v(xdut.vref)[0]
-        let ref_start = v(xdut.x{$flag}.ref)[0]
+        if $flag_differs = 0
+          let ref_start = v(xdut.xshdn.ref)[0]
+        else
+          let ref_start = v(xdut.xwarn.ref)[0]
+        end
         echo step $flag $direction $celsius $supply $&out_start $&out_end $&vref_start $vref_settled $&ref_start $tap $vref_powerup $va_vb
 
         * Ending high is the hot side in both directions. The two ends must fall on

@@ -348,6 +348,19 @@ and the next steps of the plan were read against the circuit as built.
        7.5 mV at the release at fs, hence the smaller capacitor.
      - ``startup`` prints VPTAT less each upper tap on the last point before the release,
        against its value at 150 us, with a row of the project's own at 0.5 mV.
+   * - R33
+     - Extraction renames what the benches probe: the pair-headroom rows probed the
+       comparator's devices by name, and a flat extraction of the top renames every inner
+       net. In the drawn macro the ladder's base_fine, a node between two resistors in
+       series, lost its name, since LVS merges such nodes away.
+     - Rows on the extracted comparator and every state-started row on the macro give no
+       value
+     - The comparator bench reads the pair from labelled nets and replica devices. Each
+       instance of the macro carries its schematic name, and base_fine is labelled in the
+       top cell. Every net that a bench names was found in the macro's extraction.
+     - ``comp_block`` on the extracted comparator; ``trip`` and ``idd`` of
+       signoff/notis_macro.toml on the macro's flat extraction, where a missing node voids
+       the run.
 
 Changes since the plan
 ----------------------

@@ -1,4 +1,4 @@
-# Writes doc/notis_bgr.png, doc/notis_opamp.png, doc/notis_ladder.png and doc/notis_comp.png from build/layout.
+# Writes doc/CELL.png for each drawn block and for the whole macro, from build/layout.
 
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["notis_bgr", "notis_opamp", "notis_ladder", "notis_comp"]
+CELLS = ["notis_bgr", "notis_opamp", "notis_ladder", "notis_comp", "notis"]
 LONG_SIDE = 1600
 
 # Drawn bottom first: GDS layer, fill colour, dither pattern (0 solid, 1 hollow, 5 hatched)
@@ -22,6 +22,7 @@ LAYERS = [
     ("70/20", 0x3B9E74, 5),  # met3
     ("89/44", 0xD98C00, 1),  # capm
     ("71/20", 0x8C4A9E, 5),  # met4
+    ("72/20", 0x5A5A5A, 5),  # met5
 ]
 
 

@@ -4,12 +4,12 @@ source [file join [file dirname [info script]] common.tcl]
 # The bandgap core spans the top, the op-amp sits below its left end with its inputs
 # under the core's VA and VB tracks, and the comparators sit side by side below its
 # right end with their pins facing a channel above the ladder. The start-up sits beside
-# the core's right end, where IBOP, VREF and PG leave the core.
+# the core's right end, where IBOP, VREF and PG leave the core, with its pins facing it.
 # Channel: horizontal wires on m4, vertical ones on m3. Over the blocks: vertical wires
 # on m4 and horizontal ones on m5. Supplies: VDD joins a spine on the left edge and VSS
 # one on the right edge, both m4, through horizontal m5 straps.
 
-set notis_width 500.0
+set notis_width 606.0
 set notis_height 338.0
 set notis_origin {
     xbgr {12.0 220.0}
@@ -17,7 +17,7 @@ set notis_origin {
     xshdn {212.0 112.5}
     xwarn {352.0 112.5}
     xladder {270.0 20.0}
-    xstart {394.0 222.0}
+    xstart {398.4 291.21}
 }
 
 proc notis_at {instance x y} {
@@ -34,6 +34,8 @@ set notis_comp_pin_width {VSS 1.0 IN 1.0 VDD 1.0}
 set notis_ladder_pins {VREF 3.73 VDD 29.25 TSH 59.48 VSS 70.62 TRIM0 104.84 TWH 107.68
     TRIM1 108.62 TWL 111.46 TRIM2 112.41 TRIM3 116.19 TSL 74.61}
 set notis_ladder_top 54.66
+set notis_startup_pins {VDD 2.0 VSS 3.0 PG 4.0 VREF 5.0 IBOP 6.0 VALID 7.0}
+set notis_startup_edge -2.4
 
 # DRAWING HELPERS
 
@@ -297,7 +299,69 @@ proc notis_channel {} {
 }
 
 # START-UP
+# Its pins leave its left edge on m3, one a micron. Each runs left to a riser of its own
+# on m4 in the gap beside the core: VDD and PG up, VSS and IBOP down to their straps,
+# VREF up to the end of the core's track, and VALID down past the core to a strap under
+# it that leads to the right edge.
 proc notis_startup_wiring {} {
+    set risers {VDD 394.9 VSS 393.4 PG 391.9 VREF 390.4 IBOP 388.9 VALID 387.4}
+    set ends {}
+    foreach {pin x} $risers {
+        lassign [notis_at xstart $::notis_startup_edge [dict get $::notis_startup_pins $pin]] x_edge y
+        notis_paint m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x_edge + 0.3}] [expr {$y + 0.25}]
+        notis_stack $x $y m3 m4
+        dict set ends $pin [list $x $y]
+    }
+
+    # supplies onto the straps over the core
+    lassign [dict get $ends VDD] x y
+    set y_vdd [lindex [notis_at xbgr 0.0 96.0] 1]
+    notis_wire m4 $x $y $x $y_vdd
+    notis_stack $x $y_vdd m4 m5
+    lassign [dict get $ends VSS] x y
+    set y_vss [lindex [notis_at xbgr 202.61 30.83] 1]
+    notis_wire m4 $x $y $x $y_vss
+    notis_stack $x $y_vss m4 m5
+
+    # PG from the end of the core's upper strap
+    lassign [dict get $ends PG] x y
+    lassign [notis_at xbgr 348.0 104.2] x_strap y_strap
+    notis_wire m4 $x $y $x $y_strap
+    notis_stack $x $y_strap m4 m5
+    notis_wire m5 $x_strap $y_strap $x $y_strap 1.6
+    notis_stack $x_strap $y_strap m2 m5
+
+    # VREF from the end of the core's track
+    lassign [dict get $ends VREF] x y
+    lassign [notis_at xbgr 333.0 87.2] x_track y_track
+    notis_wire m4 $x $y $x $y_track
+    notis_wire m4 $x_track $y_track $x $y_track
+    notis_stack $x_track $y_track m2 m4
+
+    # IBOP from the strap that joins the core and the op-amp
+    lassign [dict get $ends IBOP] x y
+    lassign [notis_at xbgr 313.0 20.1] x_core y_over
+    notis_wire m4 $x $y $x $y_over
+    notis_stack $x $y_over m4 m5
+    notis_wire m5 $x_core $y_over $x $y_over 1.6
+
+    # VALID under the core to the right edge, then down to the channel
+    lassign [dict get $ends VALID] x y
+    set y_under [expr {[lindex [dict get $::notis_origin xbgr] 1] - 5.0}]
+    set x_valid [expr {$::notis_width - 13.0}]
+    notis_wire m4 $x $y $x $y_under
+    notis_stack $x $y_under m4 m5
+    notis_wire m5 $x $y_under $x_valid $y_under 1.6
+    notis_stack $x_valid $y_under m4 m5
+    notis_wire m4 $x_valid $y_under $x_valid 103.0
+}
+
+# Inner nets that a bench names and that LVS merges away (a node between resistors in
+# series) keep their names in the flat extraction only through a label in the top cell,
+# named as signoff names the flattened net (xladder/base_fine becomes xladder_base_fine)
+proc notis_inner_labels {} {
+    lassign [notis_at xladder 122.8 2.23] x y
+    notis_label xladder_base_fine metal1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 proc draw_notis {} {
@@ -315,6 +379,7 @@ proc draw_notis {} {
     notis_core_wiring
     notis_channel
     notis_startup_wiring
+    notis_inner_labels
 }
 
 notis_write notis lef

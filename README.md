@@ -25,7 +25,7 @@ The datasheet, with the pins, the electrical characteristics, the typical curves
 ```
 | Cell | Ports | Content |
 |---|---|---|
-| notis | VDD VSS WARN SHDN VALID TRIM0 TRIM1 TRIM2 TRIM3 | Top level, schematic, with estimated wire loads between blocks |
+| notis | VDD VSS WARN SHDN VALID TRIM0 TRIM1 TRIM2 TRIM3 | Top level: the five blocks, drawn with the wires between them by layout/notis.tcl |
 | notis_bgr | VDD VSS PG VA VB VREF VPTAT IBOP | pnp_05v5 core at 1:8 (Q2 as eight instances), pfet_01v8 mirrors, R1, R2 and the PTAT string Rs from one res_xhigh_po unit. Drawn |
 | notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 11 pF MIM compensation. Drawn |
 | notis_startup | VDD VSS PG VREF IBOP VALID | Sends about 0.5 uA into the op-amp's bias while VREF is below about 0.65 V, so the op-amp pulls PG down itself. Decides VALID from a supply sense, the start-up's release and a hold |
@@ -109,18 +109,31 @@ The bandgap core, the op-amp, the ladder and the comparator are drawn by Magic s
 
 One drawn notis_comp (12652 um2) serves both comparators. Its small devices (gain stage, inverters, tap and filter switches, VALID buffers, release delay and output NAND) stand in one row of pfets over one row of nfets, each net on an m2 track of its own in each channel, and the nets between blocks run on m3 trunks beside the filter array. A 1225 um resistor cannot stand beside the pair, so each filter resistor is split into 14 units in the schematic as well, which lowers it by 0.03 %. The filtered nodes hold the input difference at high impedance, so their trunks and tracks run between their own two inputs, with release and the pair's outputs further off.
 
-Every port and every inner net that a bench names is labelled on metal. All four are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
+Every port and every inner net that a bench names is labelled on metal. Every block and the whole macro are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
+
+### The macro
+
+layout/notis.tcl places the five blocks and draws the wires between them, with no router. The macro is 606.0 um x 338.0 um (204,830 um2). The bandgap core spans the top, with the start-up beside its right end, where IBOP, VREF and PG leave the core. The op-amp sits under the core's left end with its input trunks right under the core's VA and VB tracks. The two comparators stand side by side under the core's right end, their pins facing down into a channel above the ladder.
+
+- Each instance carries its schematic instance's name (xbgr, xopamp, xstart, xladder, xshdn, xwarn). In the macro's flat extraction signoff names each net as in the schematic (xshdn/outb becomes xshdn_outb), so a bench's path such as xdut.xshdn.outb still reaches it. A node between resistors in series is merged away in LVS and keeps its name only through a label in the top cell, so the ladder's base_fine, which the benches hold at power-up, is labelled there.
+- In the channel the wires run on m4 across and on m3 up and down. Over the blocks they run on m4 up and down and on m5 across. VPTAT and VREF come down the gap between the op-amp and the shutdown comparator, and the taps reach the comparators from the ladder's upper edge, apart from TSL, which leaves the ladder's lower edge and comes up over it on m4.
+- VDD joins an m4 spine on the left edge and VSS one on the right edge, through m5 straps over the core's VDD strap, over the core's pnp tap ring and across the channel.
+- Every port is on m4 at the lower edge: VDD and VSS as the spines, the flags, VALID and the trim inputs as 0.5 um wires.
+
+![notis](doc/notis.png)
 
 ## Views
 
-An SoC integrator takes two Verilog views of the macro, which `make views` writes into build/views/ and the default `make` writes before its checks. They are never committed.
+An SoC integrator takes the macro's layout, its abstract and two Verilog views, which `make views` writes into build/views/ and the default `make` writes before its checks. They are never committed.
 
 | File | View |
 |---|---|
+| build/views/notis.gds | The drawn macro, written by layout/notis.tcl |
+| build/views/notis.lef | LEF abstract: the ports as pins on met4, obstructions over the rest, written by Magic from the same layout |
 | build/views/notis.v | Black box of notis for SoC netlists, marked `(* blackbox *)` |
 | build/views/notis_model.v | Behavioural model with the same ports |
 
-Both are written by notis/views.py. It takes the ports in the order of the `.subckt notis` line of circuits/notis.spice and their directions from the datasheet's pin table, and fails if the two disagree. The model's figures are read from the datasheet's tables (the typ column of the electrical characteristics for the trips, hysteresis, trim step and VALID's release, and the pin table for the bottom of the supply range), so a change of the datasheet changes the model. The GDS and LEF of the drawn top cell will go into the same folder as notis.gds and notis.lef.
+Both are written by notis/views.py. It takes the ports in the order of the `.subckt notis` line of circuits/notis.spice and their directions from the datasheet's pin table, and fails if the two disagree. The model's figures are read from the datasheet's tables (the typ column of the electrical characteristics for the trips, hysteresis, trim step and VALID's release, and the pin table for the bottom of the supply range), so a change of the datasheet changes the model.
 
 The model takes the die temperature and the supply as two real variables set by hierarchical assignment, die_temperature_c (27 C unless set) and supply_v (1.8 V unless set, which powers the macro up at time 0). VDD and VSS are not read. While VALID is high the flags follow the temperature with the datasheet's trips, hysteresis and trim step. VALID is low while the supply is below the bottom of its range and for the release time after it returns, both flags are high while VALID is low, and all three outputs are low at 0 V. The model leaves out the part's spread, the comparator's filter delay and the part's own supply sense, which acts near 1.5 V. The datasheet's Integration views section lists its parameters and what it leaves out.
 
@@ -275,7 +288,9 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 cores, before its planted faults, which take about ten minutes more. That is more than twice the 30 minutes that CI aims at, and more than the 1724 s to 1889 s of the runs before VALID (commits 2452910 and 3c7bc62). The two configurations run side by side. Most of the time is the trip bench, 35 runs of 5 to 15 minutes under that load (five corners and 30 samples, each run four searches of at most nine transients of the whole circuit with the extracted core, 16000 CPU seconds in all), then the trim bench (30 runs), the supply, supply-step and dip benches and the whole-circuit bench with its logic. The shorter searches took 2 min 41 s at tt against 3 min 41 s for the old ones on a lightly loaded machine, but under CI's load each trip run took 5 to 8 minutes at tt.
+Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the five blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice. signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
+
+CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 cores, before its planted faults, which take about ten minutes more. That is more than twice the 30 minutes that CI aims at, and more than the 1724 s to 1889 s of the runs before VALID (commits 2452910 and 3c7bc62). The configurations run side by side. Most of the time is the trip bench, 35 runs of 5 to 15 minutes under that load (five corners and 30 samples, each run four searches of at most nine transients of the whole circuit with the extracted core, 16000 CPU seconds in all), then the trim bench (30 runs), the supply, supply-step and dip benches and the whole-circuit bench with its logic. The shorter searches took 2 min 41 s at tt against 3 min 41 s for the old ones on a lightly loaded machine, but under CI's load each trip run took 5 to 8 minutes at tt.
 
 `make BENCH CORNER=slow` runs one bench at one corner (`SAMPLES=30` adds the mismatch samples of its rows). `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. `make views` writes the Verilog views, and `make model-view` runs the behavioural model's bench. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
 
@@ -290,6 +305,6 @@ CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 
 | tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three, and the behavioural model's bench with its script |
 | flow/ | The OpenROAD flow script, its config.mk, the constraints and the per-corner timing read |
 | layout/ | One Magic script for each drawn block, and the procedures they share |
-| signoff/ | The two sign-off configurations, the locked limits and the pending list |
+| signoff/ | The three sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, the cases that the project writes (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet, design review table, design failures, the plots with their script, and the layout pictures with theirs |

@@ -135,21 +135,39 @@ The bandgap core, the op-amp, the ladder and the comparator are drawn by Magic s
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation, a dummy at each end, the trim selector beside the fine section |
 | notis_comp | 130.2 um x 97.2 um | Input pair in common centroid with dummies, load mirror beside it. Both filter resistors as one interleaved array of 28 units with a dummy at each end, both MIM capacitors over it |
 
+The whole macro is 606.0 um x 338.0 um (204,830 um2), drawn by layout/notis.tcl from the five blocks and the wires between them. Every port is on met4 at the lower edge (y = 0). The LEF abstract (build/views/notis.lef, written by `make views`) gives the same pins and obstructs the rest of the macro on every layer.
+
+| Pin | Layer | x at the lower edge (um) | Width (um) |
+|---|---|---|---|
+| VDD | met4 | 0.0 to 4.0, a spine up the left edge | 4.0 |
+| SHDN | met4 | 334.35 | 0.5 |
+| TRIM0 | met4 | 374.84 | 0.5 |
+| TRIM1 | met4 | 378.62 | 0.5 |
+| TRIM2 | met4 | 382.41 | 0.5 |
+| TRIM3 | met4 | 386.19 | 0.5 |
+| WARN | met4 | 474.35 | 0.5 |
+| VALID | met4 | 593.0 | 0.5 |
+| VSS | met4 | 602.0 to 606.0, a spine up the right edge | 4.0 |
+
+![notis](notis.png)
+
+*Figure 6. The whole macro.*
+
 ![notis_bgr](notis_bgr.png)
 
-*Figure 6. notis_bgr.*
+*Figure 7. notis_bgr.*
 
 ![notis_opamp](notis_opamp.png)
 
-*Figure 7. notis_opamp.*
+*Figure 8. notis_opamp.*
 
 ![notis_ladder](notis_ladder.png)
 
-*Figure 8. notis_ladder.*
+*Figure 9. notis_ladder.*
 
 ![notis_comp](notis_comp.png)
 
-*Figure 9. notis_comp.*
+*Figure 10. notis_comp.*
 
 ## Power-up and reset
 
