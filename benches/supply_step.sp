@@ -20,6 +20,7 @@ set supply = $&supply
 let half = nominal_vdd / 2
 set half = $&half
 let total_changes = 0
+set unsearched = 0
 
 * REFERENCE FROM A POWER-UP
 alterparam supply_start = 0
@@ -48,9 +49,28 @@ foreach flag shdn warn
   set high = 150
   repeat 14
     let middle = ($low + $high) / 2
-    set celsius = $&middle
-    option temp = $celsius
-    op
+    set middle = $&middle
+
+    * Newton can land on the core's dead state (VREF near 0 V) or on a false branch. A
+    * point needs VREF within 2 % of the power-up's and VA - VB under 1 mV, or it is moved
+    * by 2 mC, up to four times.
+    set tries = 0
+    set settled = 0
+    while ($settled = 0) and ($tries lt 4)
+      let shifted = $middle + 0.002 * $tries
+      set celsius = $&shifted
+      option temp = $celsius
+      op
+      let settled = (abs(v(xdut.vref) - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(v(xdut.va) - v(xdut.vb)) lt 1e-3)
+      set settled = $&settled
+      let next = $tries + 1
+      set tries = $&next
+    end
+    if $settled = 0
+      echo no plausible operating point near $middle C in the mid-band search of $flag
+      let next = $unsearched + 1
+      set unsearched = $&next
+    end
     let above = v(xdut.vptat) gt (v(xdut.{$upper}) + v(xdut.{$lower})) / 2
     if above gt 0
       set high = $celsius
@@ -153,6 +173,8 @@ foreach flag shdn warn
   end
 end
 
+* a mid-band search without a plausible point fails the row
+let total_changes = total_changes + $unsearched
 echo flag_changes = $&total_changes
 .endc
 .end

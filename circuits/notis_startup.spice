@@ -32,10 +32,10 @@ XRDIV10 div9 div10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 XRDIV11 div10 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
 * SENSE BIAS
-* A PG mirror of about 50 nA. The nfet pair keeps its headroom under inputs near 1.1 V.
+* A PG mirror of about 0.1 uA at tt. The nfet pair keeps its headroom under inputs near 1.1 V.
 XMSBP sbias PG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; w 0.42 at l 20 has no valid bin at ss, -40 C
 XMSBN sbias sbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMSTAIL stail sbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSTAIL stail sbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 70 nA, which pays for the fall detector
 XMSA sa div stail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSB sout VREF stail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLA sa sa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt load for headroom at 1.3 V
@@ -57,12 +57,21 @@ XMRSTL hold low VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 XMHOLDBP holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long against crowbar on the slow ramp
 XMHOLDBN holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* COLLAPSED SUPPLY
-* When the supply falls far below the charged hold capacitor, the lvt pfet passes
-* that charge to a pull-down on VALID. With the whole supply near 0.5 V at -40 C
-* the NOR and the sense have no drive left, and VALID stayed high at the bottom.
-XDRP drop VDD hold hold sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l 2 for about 5 nA off at ff, 125 C (1 uA at l 0.35)
-XDRL drop VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak, so the pfet wins in a dip to 0.9 V at -40 C
+* SUPPLY FALL
+* VREF falls with the supply, so the sense cannot see a fast fall, and the flags
+* must be forced before the core collapses. The charged hold capacitor remembers the
+* old supply. XDRD sits one VSG below VDD at about 8 nA, and XCDR keeps g on VDD
+* through an edge, so the matched XDRP draws a few nA from the hold until VDD falls
+* about 0.2 V below it and XDRP beats XDRL. Regular pfets, because the lvt ones are
+* nearly on at VSG = 0 at fs and fast, 125 C. The hold keeps its charge, so drop
+* holds VALID low at the bottom of a dip, where the NOR has no drive left.
+XDRD g g VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRS1 g sbias drs1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; stack of three for about 8 nA
+XDRS2 drs1 sbias drs2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDRS3 drs2 sbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCDR g VDD sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 ; 0.15 pF against about 30 fF on g
+XDRP drop g hold hold sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDRL drop sbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 50 nA, six times the idle current
 XMVDROP VALID drop VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VALID, THE NOR OF HOLDB, LOW AND KICK
