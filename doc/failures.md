@@ -30,6 +30,13 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Hold switches of l 0.5 put a 2 mV step on VPTAT as they opened.** The channel charge of the two comparators' NMOS switches lands on VPTAT and the taps at the very edge of VALID, where the start-up bench reads the taps, and at fs it read 0.87 mV with the 0.9 pF filter while the held difference was 0.54 mV. Minimum-length switches cut the step to 0.6 mV for about 20 ns. At the slow corner, where VPTAT is too low for the PMOS switches to cancel any of it, the bench still reads 0.46 mV at the edge while the held difference is 0.02 mV.
 - **A smaller held filter releases VALID later at the slow corner.** The held capacitors also speed the core's last recovery at ss, -40 C, and the release there moved from 48.97 us at 2.7 pF to 49.64 us at 0.9 pF, 49.92 us at 0.6 pF, 50.08 us at 0.45 pF and 50.17 us at 0.3 pF. This is not closed.
 - **SHDN drops for about 0.15 us on the falling edge of a fast dip at fast and fs.** With the die at 112 C and a 1 us fall from 1.62 V to 0.9 V, the core collapses and SHDN falls at a supply near 1.23 V, one time point before VALID, which falls only once VREF is below the kick's threshold. A compensated divider (0.13 pF from VDD to the sense node and 0.04 pF to VSS) made the sense follow the edge, but VREF falls with the supply below about 1.5 V, so the sense still read a good supply and VALID fell at the same time. The capacitors were taken out, and the row stays open.
+- **A fall detector biased from the hold slowed the hold.** A diode-connected lvt pfet from the hold to a node g, a sink of about 9 nA mirrored from the sense bias, 0.15 pF from VDD to g, and the collapse detector's gate on g caught the fast edge at fs (SHDN lowest 0.9998 of the supply in a dip run at fs, 112 C, outside sign-off). But the diode's sink and the matched detector drew about 9 nA and 12 nA from the hold, all of the hold mirror's 20 nA at tt, so the hold stopped 55 mV below VDD and VALID came back 26.1 us after a dip to 1.3 V instead of 13.5 us. The diode now hangs from VDD, and the hold feeds only the detector's idle current.
+- **The sense load as the detector's reference missed the edge at the hot corners.** With the detector's gate on the sense's lvt load (no extra current), the lvt pfets at fs and fast, 125 C conduct 2 nA to 8 nA at VSG = 0, so the load sat only 0.11 V below VDD, and it lagged the supply as the sense tail lost headroom. VALID fell at 1.27 V at fs, and with a detector of l 8 after SHDN had dropped (lowest 0.004). Regular pfets for the diode and the detector stay in weak inversion at every corner.
+- **An lvt diode from VDD met the dips but cost 17 nA.** The start-up then drew 511 nA at tt against 494 nA before. The sense tail was cut from 0.1 uA to about 70 nA (l 6) to pay for the detector, and the start-up now draws 478 nA at tt.
+- **A detector that emptied the hold left VALID free at the bottom of a hot 0.5 V dip.** An nfet from the hold to VSS on the detector's output, with a latch that held the output until holdb rose, emptied the hold only to 0.35 V. Once the supply reached 0.5 V the hold inverter read that as charged, KICK and the sense read nothing, and the NOR's pull-ups lifted VALID with the supply for 1.4 us (dip bench at slow) to 2.7 us (a dip run outside sign-off), until KICK rose. A slower release of the latch left the same 0.35 V, because the hold mirror still runs at the start of the fall. The hold now keeps its charge, so the detector holds VALID low through the bottom as the old collapse detector did, and KICK and the sense still reset the hold.
+- **A sense tail of l 8 put the drawn ladder on a false branch at sf, -40 C.** In the dip bench the ladder's lower node jumped to -2172 V 6 us into the power-up, the supply pin sourced 1.1 mA, VREF settled at 1.44 V and VALID rose only at 68 us. The same run with the tail at l 4 or l 6 is right. No transient bench guards against the kit's false branch, so a change anywhere in the netlist can land on it. The tail is l 6.
+- **The supply-step bench's mid-band search landed on the core's dead state.** With the new detector in the netlist, the operating point at 81.25 C of the warning flag's search came out with VREF at 1 mV, the bisection went the wrong way, and the flag started 0.6 mV above its upper tap and changed once. Each point of that search is now judged like the other operating points (VREF within 2 % of the power-up's, VA - VB under 1 mV) and moved by 2 mC up to four times, and a search with no plausible point fails the row.
+- **SHDN's drop on a fast fall is closed by a supply-fall detector.** The charged hold remembers the old supply. A regular pfet diode from VDD at about 8 nA, with 0.15 pF from VDD to its gate, gives the detector a gate that follows VDD through an edge, so the detector carries a few nA until VDD falls about 0.2 V below the hold and it beats a 50 nA pull-down. At fs, in a dip to 0.9 V at 112 C run outside sign-off with 10 ns steps, VALID now falls at 1.395 V, against 1.268 V where SHDN fell before. Across the dip bench at the five corners SHDN stays at 0.998 of the supply or more, VALID reads high for 0 us at the bottom of every dip, and the flags are right 17.0 us to 25.8 us after the supply returns.
 
 ## Op-amp
 
@@ -69,6 +76,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **A control vector did not survive the next analysis.** The supply-step bench compared the transient's VREF with a vector taken from the operating point, which no longer existed after `tran`, and every run failed as "no plausible operating point". Values carried across analyses are kept in `set` variables, as the trip search does.
 - **The shorted ladder dummies were in the schematic.** A resistor with both ends on VREF and its body on VSS closes a loop through the body, whose negative-resistance branch gave a false operating point in another draw of samples. The schematics hold no dummy; the layout draws them with all three terminals on VSS, and LVS drops them.
 - **A 40 um finger broke Magic's latch-up rule.** Every point of P-diffusion must lie within 15 um of an N-tap. The op-amp's input pair is drawn as 16 fingers of w 20 for each device, in two cross-coupled rows.
+- **A gate via on the contact of a 0.15 um gate broke the first-metal spacing.** In the drawn start-up each device's gate drops to its track through a via1 on the kit's gate contact, and on the nfets of l 0.15 that via's metal came within 0.14 um of the source and drain strips (16 errors in Magic's DRC). The via now sits 0.35 um beyond the contact, on a short first-metal run.
+- **The drawn start-up releases VALID later than its schematic.** The hold's track across the channel, its strap and the detector's own well add about 90 fF to the 1.1 pF hold, so the start-up bench at tt releases VALID at 31.8 us against 29.9 us on the schematic, and at the slow corner at 43.8 us against 41.0 us, 1.2 us inside the 45 us row. This is not closed. A hold capacitor drawn smaller by that much would bring the total back to 1.1 pF.
 
 ## Logic beside the transistors
 
