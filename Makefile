@@ -1,6 +1,6 @@
 CORNER ?= tt
 SAMPLES ?= 0
-LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder
+LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder notis_startup
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
 BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block

@@ -81,8 +81,4 @@ XMVP3 VALID KICK vp2 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XMVN1 VALID holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMVN2 VALID low VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMVN3 VALID KICK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* WIRE LOADS
-CWSOUT sout VSS 5f ; wire load
-CWVALID VALID VSS 10f ; wire load
 .ends

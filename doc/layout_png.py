@@ -1,4 +1,5 @@
-# Writes doc/notis_bgr.png, doc/notis_opamp.png and doc/notis_ladder.png from build/layout.
+# Writes doc/notis_bgr.png, doc/notis_opamp.png, doc/notis_ladder.png and doc/notis_startup.png
+# from build/layout.
 
 import sys
 from pathlib import Path
@@ -6,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["notis_bgr", "notis_opamp", "notis_ladder"]
+CELLS = ["notis_bgr", "notis_opamp", "notis_ladder", "notis_startup"]
 LONG_SIDE = 1600
 
 # Drawn bottom first: GDS layer, fill colour, dither pattern (0 solid, 1 hollow, 5 hatched)

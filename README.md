@@ -28,7 +28,7 @@ The datasheet, with the pins, the electrical characteristics, the typical curves
 | notis | VDD VSS WARN SHDN VALID TRIM0 TRIM1 TRIM2 TRIM3 | Top level, schematic, with estimated wire loads between blocks |
 | notis_bgr | VDD VSS PG VA VB VREF VPTAT IBOP | pnp_05v5 core at 1:8 (Q2 as eight instances), pfet_01v8 mirrors, R1, R2 and the PTAT string Rs from one res_xhigh_po unit. Drawn |
 | notis_opamp | VDD VSS INP INN OUT IB | Two-stage Miller op-amp, pfet_01v8_lvt input pair, 11 pF MIM compensation. Drawn |
-| notis_startup | VDD VSS PG VREF IBOP VALID | Sends about 0.5 uA into the op-amp's bias while VREF is below about 0.65 V, so the op-amp pulls PG down itself. Decides VALID from a supply sense, the start-up's release and a hold |
+| notis_startup | VDD VSS PG VREF IBOP VALID | Sends about 0.5 uA into the op-amp's bias while VREF is below about 0.65 V, so the op-amp pulls PG down itself. Decides VALID from a supply sense, the start-up's release, a hold and a supply-fall detector. Drawn |
 | notis_ladder | VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TSH TSL TWH TWL | res_xhigh_po ladder with four taps and a trim selector on the shutdown taps. Drawn |
 | notis_comp | VDD VSS IN REFH REFL OUT BIASP VALID | pfet_01v8_lvt pair with its body at VDD, a 13 us low-pass on the difference of its inputs, gain stage, decision node with the tap select, output forced high while VALID is low |
 | notis_ctrl | clk rst_n valid warn shdn power_down driver_off | SystemVerilog on the host's 1 MHz clock: synchronisers, four-sample filters, POWER_DOWN and DRIVER_OFF (rtl/notis_ctrl.sv) |
@@ -59,7 +59,7 @@ A flag that cannot be trusted reads asserted, and VALID says when the flags can 
 - The start-up has let go: VREF is above the threshold of the start-up's sense inverter, about 0.65 V.
 - A hold has run out: a PG-mirrored current of about 40 nA charges 1.1 pF to the threshold of an inverter, about 18 us at tt. Losing either of the first two conditions empties it at once.
 
-VALID is the NOR of the three, and a fourth pull-down acts when the supply collapses far below the charge on the hold capacitor. VALID is a CMOS output, low when the macro is unpowered.
+VALID is the NOR of the three, with a fourth pull-down from a supply-fall detector. VREF falls with the supply, so the sense cannot see a fast fall, and the core can collapse before KICK rises. The charged hold capacitor keeps the old supply, and a regular pfet from it, whose gate follows VDD one VSG down through a diode at about 8 nA and 0.15 pF, pulls VALID low once VDD has fallen about 0.2 V below the hold. The hold keeps its charge through the dip, so the same detector holds VALID low at the bottom of a dip to 0.5 V, where the NOR has no drive left, and KICK or the sense empties the hold as before. VALID is a CMOS output, low when the macro is unpowered.
 
 While VALID is low, each comparator's pin is forced high. The force acts after the tap select, so the comparator's own decision still chooses its tap and the trim keeps its reach. A switch pair across each of the two filter resistors holds the filter at the present difference of its inputs, so that at the release the comparator decides from its inputs and not from the start-up's transient. The force lifts 0.1 us to 0.2 us after the switches open, and a falling VALID forces the pins at once. notis_ctrl takes VALID low as a reset (see Control logic).
 
@@ -93,19 +93,21 @@ The macro's VALID output is low while its flags cannot be trusted (unpowered, du
 
 ## Layout
 
-The bandgap core, the op-amp and the ladder are drawn by one Magic script, layout/notis_core.tcl, with the kit's device generators. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
+The bandgap core, the op-amp, the ladder and the start-up are drawn by Magic scripts with the kit's device generators, one a cell (layout/CELL.tcl), which share the procedures of layout/common.tcl. `make layout` writes build/layout/CELL.gds for each, and doc/layout_png.py draws the pictures below from them.
 
 | Cell | Size | Matching as drawn |
 |---|---|---|
 | notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it, Q3 beside it. R1, R2 and Rs as one interleaved array of 28 units in one orientation, with a shorted dummy at each end. M1 to M4 in one row of four fingers each, in the order M2 M3 M1 M4 M4 M1 M3 M2, with dummy fingers at both ends |
 | notis_opamp | 178.5 um x 198.0 um | Input pair as 16 fingers of w 20 each, ABBA ABBA ABBA ABBA above BAAB BAAB BAAB BAAB. Load mirror ABBA. Bias, tail and second-stage source as fingers of one width on one diffusion. Cc as six 30 um x 30 um MIM units |
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation in chain order, the short units around the taps between the long groups, a shorted dummy at each end. The trim selector beside the fine section |
+| notis_startup | 196.9 um x 106.5 um | PMOS row (kick and op-amp bias, sense load and bias, hold mirror, the detector's diode, the NOR) above an NMOS row, each pin on an m2 stub down to an m3 track of its net in the channel between them. The sense pair and its load side by side with a dummy at each end. The detector in an n-well of its own on the hold. The 11-unit divider as one column of res_xhigh_po units of one orientation with a dummy at each end. The hold and fall capacitors as MIM below the rows |
 
 ![notis_bgr](doc/notis_bgr.png)
 ![notis_opamp](doc/notis_opamp.png)
 ![notis_ladder](doc/notis_ladder.png)
+![notis_startup](doc/notis_startup.png)
 
-Every port and every inner net that a bench names is labelled on metal. All three are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
+Every port and every inner net that a bench names is labelled on metal. All four are clean in the kit's KLayout deck and in Magic, and match their schematics in LVS.
 
 ## Results
 
@@ -144,15 +146,17 @@ The figures below come from the CI script, `.ci/run`, run on a clean clone of co
 | VPTAT less the worse upper tap at the release, against its final value (own row) | within 0.5 mV | -0.01 mV | 0.08 mV | 0.30 mV | 0.02 mV | 0.07 mV | extracted core | met |
 | Power-ups at 109 C and 84 C, and at 97.5 C: lowest flag above its trip after the ramp (own rows) | at least 0.9 VDD | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9997 | extracted core | met |
 | Power-ups at 84 C, 97.5 C and 72 C: flags below their trips right (own rows) | at most 50 us | 27.3 us | 32.6 us | 22.7 us | 23.2 us | 26.5 us | extracted core | met |
-| Dips at 112 C: lowest SHDN while the supply is above 1.2 V (own row) | at least 0.5 VDD | 0.998 | 1.000 | -0.004 | 0.999 | 0.004 | extracted core | open at fast and fs |
-| Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0.69 us | 2.29 us | 0 us | 20.89 us | 0.20 us | extracted core | open at tt, slow, sf and fs |
-| Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 21.3 us | 25.6 us | 17.0 us | 19.3 us | 19.6 us | extracted core | met |
+| Dips at 112 C: lowest SHDN while the supply is above 1.2 V (own row) | at least 0.5 VDD | 0.999 | 0.998 | 1.000 | 0.999 | 1.000 | extracted core, outside CI | met |
+| Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us | extracted core, outside CI | met |
+| Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 21.3 us | 25.8 us | 17.0 us | 18.7 us | 19.6 us | extracted core, outside CI | met |
+
+The three dip rows come from `signoff sim signoff/notis.toml dip --corner C` at each corner, run outside CI on commit 4bb5f4c, which adds the start-up's supply-fall detector (see VALID and fail-safe flags), with the start-up still a schematic. On that commit the start-up, power-up and supply-step benches also meet every row of theirs at the five corners except the reference peak, within 0.4 us and 0.002 V of the figures above (VALID's release at the slow corner 41.0 us against 40.7 us), and the start-up draws 478 nA of the 26.2 uA at tt (from its own supply pin, outside sign-off). With the start-up drawn and extracted, the dip bench at tt gives 0.999, 0 us and 23.5 us, and VALID's release at tt moves from 29.9 us to 31.8 us, because the hold's wiring and the detector's well add about 90 fF to its 1.1 pF.
 
 The four mismatch rows come from `signoff sim signoff/notis.toml trip supply model --samples 30 -j 8`, run outside CI on commit 99c8243, whose trip search gives each comparator's tap and filter nodes starting guesses (below). All 35 trip runs of that sim passed, with no step retried; supply and model were stopped unrun for want of time. Its five corners and the 29 samples that CI finished agree with the CI run within 0.003 C. The draw is that of the default seed (seed 1), but the VALID circuits changed the netlist, so the samples differ from those of the runs before.
 
 The sign-off of notis on 4b8d75f ran its rows in 4089 s and was stopped during the planted faults, because it could no longer pass: sample 13 of the trip bench failed its shutdown falling search at 100.177 C on a transient whose operating point put the comparator's tap node at 2.74 V, on a false branch of the 9.1 MOhm filter resistor's body, so the four mismatch rows read no value. A retry 2 mC away met the same branch four times, so each comparator's tap and filter nodes are now given starting guesses at its selected tap before every transient (commit 99c8243), and sample 13 then passed every search with no retry. Of the planted faults, the filter switches left open fail the hot power-up row (hot flag at -0.003 of the supply at tt, slow and fs in a copy run outside CI), and VALID ignored by notis_ctrl fails the logic row (6317 failures in a copy run outside CI). The drawn core's configuration, notis_core, ended SIGNOFF OPEN on the same run: DRC, LVS, extraction and its layout fault pass for the three drawn cells, and its one row stands in signoff/pending with a reason that starts with 'tool:', because signoff counts it as extracted only once the start-up and the comparators are drawn too.
 
-Three rows of the project's own are still missed and stand in signoff/pending with their best figures: VREF's peak at the corners where the core starts during the ramp, a short drop of SHDN on the falling edge of a fast dip at fast and fs before VALID falls, and VALID reading above half of a supply that has fallen below 1 V at -40 C. The start-up notes in doc/failures.md record the attempts on each.
+One row of the project's own is still missed and stands in signoff/pending with its best figures: VREF's peak at the corners where the core starts during the ramp. The two dip rows that stand there beside it from the CI run on 4b8d75f, a short drop of SHDN on the falling edge of a fast dip at fast and fs and VALID reading above half of a supply below 1 V at -40 C, are met at all five corners in the runs outside CI above. The start-up notes in doc/failures.md record the attempts on each.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The model adds the kit's coefficient back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip (see Model below).
 
@@ -221,7 +225,7 @@ The figures are from the CI run on 4b8d75f. The shift is now about half of what 
 
 The largest terms are K (1.15 C, the M4/M1 mirror and Rs/R1), the loop offset (0.97 C), the comparator offset (0.59 C), dVBE at 105 C (0.44 C) and gamma (0.43 C). The sum taken as independent reads high because the loop offset moves VBE3 and L moves with K in the same samples.
 
-Every part of the specification is built. The open items, the drawn core's trip counted as extracted, the three rows of the project's own above and the model's noise at fs, are listed in `signoff/pending` with their reasons, and CI prints the list.
+Every part of the specification is built. The open items, the drawn core's trip counted as extracted, the rows of the project's own above and the model's noise at fs, are listed in `signoff/pending` with their reasons, and CI prints the list.
 
 ## Sign-off
 
@@ -253,7 +257,7 @@ CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 
 | rtl/ | notis_ctrl.sv |
 | tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three |
 | flow/ | The OpenROAD flow script, its config.mk, the constraints and the per-corner timing read |
-| layout/ | The layout script of the drawn core |
+| layout/ | One layout script a drawn cell and their shared procedures |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, the cases that the project writes (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet, design review table, design failures, the plots with their script, and the layout pictures with theirs |

@@ -51,6 +51,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
 | Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
 | Plots | `make plots`, the histogram from the trip run's 30 samples | 99c8243 |
+| Fall | `signoff sim signoff/notis.toml BENCH --corner C` for the dip, start-up, power-up, supply-step and current benches at each corner, with the supply-fall detector and the start-up as a schematic | 4bb5f4c |
 
 "Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks. Note that the sign-off's own table marks these rows "met on the schematic", because it counts a row as extracted only once every cell has a layout, and the start-up and comparators are not drawn.
 
@@ -74,9 +75,9 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Flags valid | Same ramp | 8.9 | 29.8 | 40.8 | us | at most 50 | CI | Extracted |
 | Flag above its trip, lowest after the ramp | Power-ups with the die at 109, 97.5 and 84 C | 0.9997 | 0.9999 | | VDD | at least 0.9 (the project's own) | CI | Extracted |
 | Flag below its trip valid | Power-ups with the die at 97.5, 84 and 72 C | 22.7 | 27.3 | 32.6 | us | at most 50 (the project's own) | CI | Extracted |
-| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | -0.004 | 0.998 | | VDD | at least 0.5 (the project's own), open at fast and fs | CI | Extracted |
-| VALID above half the supply at the bottom of a dip | Same dips at 112 C and -40 C | 0 | 0.69 | 20.89 | us | 0 (the project's own), open at tt, slow, sf and fs | CI | Extracted |
-| Flags right after the supply returns | Same dips | 17.0 | 21.3 | 25.6 | us | at most 50 (the project's own) | CI | Extracted |
+| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | 0.998 | 0.999 | | VDD | at least 0.5 (the project's own) | Fall | Extracted |
+| VALID above half the supply at the bottom of a dip | Same dips at 112 C and -40 C | 0 | 0 | 0 | us | 0 (the project's own) | Fall | Extracted |
+| Flags right after the supply returns | Same dips | 17.0 | 21.3 | 25.8 | us | at most 50 (the project's own) | Fall | Extracted |
 | Loop phase margin | Tian's method at PG | 68.2 | 77.4 | 86.5 | deg | at least 50 | CI | Extracted |
 | Supply current | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 | CI | Extracted |
 | Whole circuit with its logic does its job | Power-up at -40 C and 125 C, state-started run at 92.5 C with a trim write, dip to 0.5 V at 112 C, notis_ctrl in Icarus beside it | 1 | 1 | 1 | | 1 | CI | Extracted |
@@ -123,13 +124,14 @@ The drawn-core row is the one row of the drawn core's own configuration. It is m
 
 ## Layout
 
-The bandgap core, the op-amp and the ladder are drawn by one Magic script with the kit's device generators (`make layout`). The pictures are drawn from the GDS by doc/layout_png.py.
+The bandgap core, the op-amp, the ladder and the start-up are drawn by Magic scripts with the kit's device generators (`make layout`). The pictures are drawn from the GDS by doc/layout_png.py.
 
 | Cell | Size | Matching |
 |---|---|---|
 | notis_bgr | 373.7 um x 105.5 um | Q1 at the centre of a 3 x 3 pnp array with the eight Q2 around it. R1, R2 and the PTAT string as one interleaved array of 28 units in one orientation, with a dummy at each end. M1 to M4 interdigitated, with dummy fingers |
 | notis_opamp | 178.5 um x 198.0 um | Input pair and load mirror in common centroid. Cc as six MIM units |
 | notis_ladder | 153.0 um x 54.7 um | 78 units of one width and orientation, a dummy at each end, the trim selector beside the fine section |
+| notis_startup | 196.9 um x 106.5 um | Sense pair and its load side by side with dummies. The 11-unit divider as one column of units of one orientation with a dummy at each end. Hold and fall capacitors as MIM |
 
 ![notis_bgr](notis_bgr.png)
 
@@ -143,11 +145,15 @@ The bandgap core, the op-amp and the ladder are drawn by one Magic script with t
 
 *Figure 8. notis_ladder.*
 
+![notis_startup](notis_startup.png)
+
+*Figure 9. notis_startup. The PMOS row is above the channel of m3 tracks, one a net, the NMOS row below it, the hold and fall capacitors under the rows, and the divider on the right.*
+
 ## Power-up and reset
 
 From the start of a power-up until VALID rises, both WARN and SHDN are forced high. VALID rises once the supply sense reads a good supply, the start-up has let go, and a hold of about 18 us at tt has run out since both (30 us to 41 us after the start of a 10 us ramp to 1.62 V at tt, sf and slow, 20 us to 24 us at fast and fs). A flag whose trip lies below the die therefore reads high from the end of the ramp on, and one whose trip lies above the die falls within 50 us of the start of the ramp. A host that reads WARN and SHDN directly must treat them as asserted while VALID is low.
 
-In a supply dip below about 1.5 V VALID falls and both flags are forced high, and once the supply returns VALID rises again after the same hold, with the flags right within 50 us of the return. Two exceptions stand open: at the fast and fs corners SHDN falls for about 0.15 us on the falling edge of a fast dip, near 1.23 V, before VALID falls, and at -40 C VALID can read above half the supply at the bottom of a dip to 0.9 V or 0.5 V, where the supply is too low for any receiver.
+In a supply dip below about 1.5 V VALID falls and both flags are forced high, and once the supply returns VALID rises again after the same hold, with the flags right within 50 us of the return. A fast fall is caught by its size rather than by the supply sense. VREF falls with the supply, so the sense still reads a good supply, and the hold capacitor, which keeps the old supply, drives a pull-down on VALID once VDD has fallen about 0.2 V below it. In a dip with 1 us edges VALID falls near 1.40 V at fs, before the core collapses, and stays low at the bottom of a dip to 0.5 V, where the supply is too low for any receiver.
 
 The control logic, notis_ctrl, takes VALID low as a reset, as rst_n low. It resets its synchronisers, four-sample filters and settling counter to the asserted state, so POWER_DOWN and DRIVER_OFF are asserted at once, and its filters cannot clear until 50 clocks of its 1 MHz clock after the reset is released (53 clocks after rst_n or VALID rises, through its reset synchroniser). The host must not release rst_n before the supply ramp starts. In the whole-circuit bench, with notis_ctrl in Icarus beside the transistors at every corner, both outputs stay asserted at 45 us after a power-up at -40 C and clear by its end, DRIVER_OFF never drops during a power-up at 125 C, and neither output drops when the supply dips to 0.5 V for 20 us with the die at 112 C.
 
