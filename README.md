@@ -150,7 +150,7 @@ The figures below come from the CI script, `.ci/run`, run on a clean clone of co
 | Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us | extracted core, outside CI | met |
 | Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 21.3 us | 25.8 us | 17.0 us | 18.7 us | 19.6 us | extracted core, outside CI | met |
 
-The three dip rows come from `signoff sim signoff/notis.toml dip --corner C` at each corner, run outside CI on commit 4bb5f4c, which adds the start-up's supply-fall detector (see VALID and fail-safe flags), with the start-up still a schematic. On that commit the start-up, power-up and supply-step benches also meet every row of theirs at the five corners except the reference peak, within 0.4 us and 0.002 V of the figures above (VALID's release at the slow corner 41.0 us against 40.7 us), and the start-up draws 478 nA of the 26.2 uA at tt (from its own supply pin, outside sign-off). With the start-up drawn and extracted, the dip bench at tt gives 0.999, 0 us and 23.5 us, and VALID's release at tt moves from 29.9 us to 31.8 us, because the hold's wiring and the detector's well add about 90 fF to its 1.1 pF.
+The three dip rows come from `signoff sim signoff/notis.toml dip --corner C` at each corner, run outside CI on commit 4bb5f4c, which adds the start-up's supply-fall detector (see VALID and fail-safe flags), with the start-up still a schematic. On that commit the start-up, power-up and supply-step benches also meet every row of theirs at the five corners except the reference peak, within 0.4 us and 0.002 V of the figures above (VALID's release at the slow corner 41.0 us against 40.7 us), and the start-up draws 478 nA of the 26.2 uA at tt (from its own supply pin, outside sign-off). With the start-up drawn and extracted (commit 267f85a, outside CI), the dip bench at tt gives 0.999, 0 us and 23.5 us, the hot power-up at tt 0.9999 and 28.2 us, and VALID's release moves from 29.9 us to 31.8 us at tt and from 41.0 us to 43.8 us at the slow corner, because the hold's wiring and the detector's well add about 90 fF to its 1.1 pF.
 
 The four mismatch rows come from `signoff sim signoff/notis.toml trip supply model --samples 30 -j 8`, run outside CI on commit 99c8243, whose trip search gives each comparator's tap and filter nodes starting guesses (below). All 35 trip runs of that sim passed, with no step retried; supply and model were stopped unrun for want of time. Its five corners and the 29 samples that CI finished agree with the CI run within 0.003 C. The draw is that of the default seed (seed 1), but the VALID circuits changed the netlist, so the samples differ from those of the runs before.
 

@@ -151,7 +151,7 @@ The bandgap core, the op-amp, the ladder and the start-up are drawn by Magic scr
 
 ## Power-up and reset
 
-From the start of a power-up until VALID rises, both WARN and SHDN are forced high. VALID rises once the supply sense reads a good supply, the start-up has let go, and a hold of about 18 us at tt has run out since both (30 us to 41 us after the start of a 10 us ramp to 1.62 V at tt, sf and slow, 20 us to 24 us at fast and fs). A flag whose trip lies below the die therefore reads high from the end of the ramp on, and one whose trip lies above the die falls within 50 us of the start of the ramp. A host that reads WARN and SHDN directly must treat them as asserted while VALID is low.
+From the start of a power-up until VALID rises, both WARN and SHDN are forced high. VALID rises once the supply sense reads a good supply, the start-up has let go, and a hold of about 18 us at tt has run out since both (30 us to 41 us after the start of a 10 us ramp to 1.62 V at tt, sf and slow, 20 us to 24 us at fast and fs). A flag whose trip lies below the die therefore reads high from the end of the ramp on, and one whose trip lies above the die falls within 50 us of the start of the ramp. With the start-up drawn and extracted, the hold's wiring adds about 90 fF to its 1.1 pF, and VALID rises at 31.8 us at tt and 43.8 us at the slow corner (start-up bench outside CI on commit 267f85a). A host that reads WARN and SHDN directly must treat them as asserted while VALID is low.
 
 In a supply dip below about 1.5 V VALID falls and both flags are forced high, and once the supply returns VALID rises again after the same hold, with the flags right within 50 us of the return. A fast fall is caught by its size rather than by the supply sense. VREF falls with the supply, so the sense still reads a good supply, and the hold capacitor, which keeps the old supply, drives a pull-down on VALID once VDD has fallen about 0.2 V below it. In a dip with 1 us edges VALID falls near 1.40 V at fs, before the core collapses, and stays low at the bottom of a dip to 0.5 V, where the supply is too low for any receiver.
 
