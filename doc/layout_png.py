@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["notis_bgr", "notis_opamp", "notis_ladder", "notis_comp", "notis"]
+CELLS = ["notis_bgr", "notis_opamp", "notis_ladder", "notis_comp", "notis_startup", "notis"]
 LONG_SIDE = 1600
 
 # Drawn bottom first: GDS layer, fill colour, dither pattern (0 solid, 1 hollow, 5 hatched)

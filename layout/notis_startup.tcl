@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] common.tcl]
 # START-UP GEOMETRY
 
 # Every net runs on an m3 track of its own in the channel between the PMOS row above and
-# the NMOS row below. Each device pin drops onto its track on an m2 stub of its own, so no
-# two stubs share an x and no track crosses another.
+# the NMOS row below, and each device pin drops onto its track on an m2 stub of its own.
+# A device moves along its row until its stubs clear every stub drawn before.
 proc notis_startup_tracks {} {
     return {
         VDD VSS PG VREF IBOP VALID KICK kickb div sbias stail sa sout low holdm hold
