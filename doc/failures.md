@@ -96,3 +96,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **The model's first evaluation missed its inputs at time 0.** A block sensitive to the trim pins had still not run at 1 ns with the pins at 1000, because their first values arrived before the block was waiting on them, and the die temperature and supply, set where they are declared, raise no event at all. One evaluation block now takes every input, and `initial #0` forces its first pass once every process at time 0 has started.
 - **A delayed assignment released VALID early under Verilator.** The first model counted the supply's returns and released VALID with `holds_run <= #(hold) supply_returns`. Verilator 5.046 read the count when the assignment landed rather than when it was made, so after a second dip inside one hold VALID rose at the end of the first hold (Icarus was right). Each return now stamps its release time and forks a delayed event, and the release is judged against that time.
 - **SHDN sat at x once VALID first rose.** In Icarus 13, `$isunknown({TRIM3, TRIM2, TRIM1, TRIM0})` read 1 inside an `if` with every pin at 0, so the model took the trim pins as floating. The model bench counted a fail-safe failure at every sample after the release and found no shutdown trip. The pins are now copied into a signed register, and a floating pin is found by the XOR reduction of that register.
+
+## Whole macro
+
+- **The macro's rows could not run in the two locked configurations.** With notis listed with its layout, signoff extracts it flat, so the trip bench held notis and none of the leaves, and the drawn core's row (about notis_bgr) read "not measured". The macro now has a configuration of its own, signoff/notis_macro.toml, with its own rows on the trips and the supply current, and the locked configurations keep the leaves.
+- **The ladder's base_fine lost its name in the macro's extraction.** The node lies between two resistors in series, which LVS merges, so signoff could not name it from the schematic, and the label inside the ladder does not survive the flattening. The trip bench's .ic on it was a syntax error. The top cell now labels it xladder_base_fine, as signoff names a flattened net (Magic refuses a "/" in a label).
+- **Node paths built at run time missed the flat names.** signoff rewrites v(xdut.xbgr.e2) to v(xdut.xbgr_e2) where the path is written out or ends in a variable after the instance, but not a path held whole in a loop variable (xbgr.e2 in a foreach list) or with the instance in a variable (x{$flag}). The trip search now loops over each block's nodes apart and names each comparator's ref in full.
