@@ -192,7 +192,7 @@ The four mismatch rows come from `signoff sim signoff/notis.toml trip supply mod
 
 The sign-off of notis on 4b8d75f ran its rows in 4089 s and was stopped during the planted faults, because it could no longer pass: sample 13 of the trip bench failed its shutdown falling search at 100.177 C on a transient whose operating point put the comparator's tap node at 2.74 V, on a false branch of the 9.1 MOhm filter resistor's body, so the four mismatch rows read no value. A retry 2 mC away met the same branch four times, so each comparator's tap and filter nodes are now given starting guesses at its selected tap before every transient (commit 99c8243), and sample 13 then passed every search with no retry. Of the planted faults, the filter switches left open fail the hot power-up row (hot flag at -0.003 of the supply at tt, slow and fs in a copy run outside CI), and VALID ignored by notis_ctrl fails the logic row (6317 failures in a copy run outside CI). The drawn core's configuration, notis_core, ended SIGNOFF OPEN on the same run: DRC, LVS, extraction and its layout fault pass for the three drawn cells, and its one row stands in signoff/pending with a reason that starts with 'tool:', because signoff counts it as extracted only once the start-up and the comparators are drawn too.
 
-notis_comp was drawn after the runs above (commit cce46d1), and both configurations now simulate it from its extraction. On that commit, one bench at a time at tt (`signoff sim signoff/notis.toml BENCH --corner tt --samples 0`, and the trip of signoff/notis_core.toml), every row read as before, met except for the open VALID row of the dips:
+notis_comp was drawn after the runs above (commit cce46d1). The drawn core's row and the macro's rows simulate it from its extraction, and the rows of signoff/notis.toml from its schematic (see Sign-off). On that commit, one bench at a time at tt (`signoff sim signoff/notis.toml BENCH --corner tt --samples 0`, and the trip of signoff/notis_core.toml), every row read as before, met except for the open VALID row of the dips:
 
 | Bench at tt, comparator extracted | Figures |
 |---|---|
@@ -292,7 +292,7 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the five blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice. signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
+Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice, except that signoff/notis.toml simulates the comparator from its schematic: its extraction made each trip run about 40 % slower, and the 35 trip runs of that configuration then kept CI past its two hours (signoff/pending). signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
 
 CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 cores, before its planted faults, which take about ten minutes more. That is more than twice the 30 minutes that CI aims at, and more than the 1724 s to 1889 s of the runs before VALID (commits 2452910 and 3c7bc62). The configurations run side by side. Most of the time is the trip bench, 35 runs of 5 to 15 minutes under that load (five corners and 30 samples, each run four searches of at most nine transients of the whole circuit with the extracted core, 16000 CPU seconds in all), then the trim bench (30 runs), the supply, supply-step and dip benches and the whole-circuit bench with its logic. The shorter searches took 2 min 41 s at tt against 3 min 41 s for the old ones on a lightly loaded machine, but under CI's load each trip run took 5 to 8 minutes at tt.
 
