@@ -205,6 +205,8 @@ notis_comp was drawn after the runs above (commit cce46d1). The drawn core's row
 
 The other corners and the mismatch samples have not yet been run with the drawn comparator. The pair's margin is now taken from the cell's labelled nets, with VDSAT from replicas of the pair in the bench, because the extraction renumbers the devices.
 
+The whole macro was drawn after that. On its flat extraction at tt (`signoff sim signoff/notis_macro.toml trip idd --corner tt`, on the tree committed as dd056f4), the rising shutdown trip is 105.999 C with 5.552 C of hysteresis, the rising warning trip 80.902 C with 5.617 C, and the supply current 26.22 uA, against 105.999 C and 80.901 C with the leaves extracted apart.
+
 One row of the project's own is still missed and stands in signoff/pending with its best figures: VREF's peak at the corners where the core starts during the ramp. The two dip rows that stand there beside it from the CI run on 4b8d75f, a short drop of SHDN on the falling edge of a fast dip at fast and fs and VALID reading above half of a supply below 1 V at -40 C, are met at all five corners in the runs outside CI above. The start-up notes in doc/failures.md record the attempts on each.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The model adds the kit's coefficient back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip (see Model below).
