@@ -54,7 +54,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Views | `signoff sim signoff/notis.toml views`, the behavioural model's bench in Icarus | c7e8086 |
 | Fall | `signoff sim signoff/notis.toml BENCH --corner C` for the dip, start-up, power-up, supply-step and current benches at each corner, with the supply-fall detector and the start-up as a schematic | 4bb5f4c |
 
-"Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks. Note that the sign-off's own table marks these rows "met on the schematic", because it counts a row as extracted only once every cell has a layout, and the start-up and comparators are not drawn.
+"Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks, as in the runs named in the table above. Since then the start-up and the comparators are drawn as well. The specification's rows now simulate the start-up extracted and the comparators as schematics, because the extracted comparators made CI too slow and moved the taps at VALID's release (see the README's Sign-off section). The drawn core's row and the macro's own rows simulate every block extracted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run | Source |
 |---|---|---|---|---|---|---|---|---|
