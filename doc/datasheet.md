@@ -97,7 +97,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 
 The trips move by less than 0.6 C across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient (TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, from the body's own line in the card) shifts the core current, and so VBE3 and VREF. The model adds it back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip at tt, so a part is expected to trip near 107 C and 81.6 C untrimmed. Both stay inside the specification's windows, and the trim reaches 10 C each way.
 
-The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 70 uV to 90 uV of noise, so chatter from noise alone is negligible, except for one figure not yet explained: at fs the .noise run at the falling shutdown crossing reads 33.5 mV at the input, which stands open in signoff/pending.
+The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 70 uV to 90 uV of noise, so chatter from noise alone is negligible. At fs the falling shutdown crossing first read 33.5 mV, because the noise analysis's own operating point put a filter resistor on a branch with no small signal; the model bench now rejects such a point, and the edge reads 90.4 uV (`signoff sim signoff/notis.toml model --corner fs` after 064af98).
 
 The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up is a schematic.
 
