@@ -207,6 +207,8 @@ The other corners and the mismatch samples have not yet been run with the drawn 
 
 The whole macro was drawn after that. On its flat extraction at tt (`signoff sim signoff/notis_macro.toml trip idd --corner tt`, on the tree committed as dd056f4), the rising shutdown trip is 105.999 C with 5.552 C of hysteresis, the rising warning trip 80.902 C with 5.617 C, and the supply current 26.22 uA, against 105.999 C and 80.901 C with the leaves extracted apart.
 
+In the CI run on a clean clone of commit a7e5df0, signoff/notis_core.toml ended SIGNOFF PASS with every block drawn and extracted: the rising shutdown trip reads 105.53 C to 106.06 C at the five corners, and the drawn core's 'tool:' row is gone. signoff/notis_macro.toml ended SIGNOFF PASS in the same run, with the macro's DRC, LVS, extraction and LEF clean, the figures of the paragraph above at tt, and the crossed taps caught by LVS.
+
 One row of the project's own is still missed and stands in signoff/pending with its best figures: VREF's peak at the corners where the core starts during the ramp. The two dip rows that stand there beside it from the CI run on 4b8d75f, a short drop of SHDN on the falling edge of a fast dip at fast and fs and VALID reading above half of a supply below 1 V at -40 C, are met at all five corners in the runs outside CI above. The start-up notes in doc/failures.md record the attempts on each.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The model adds the kit's coefficient back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip (see Model below).
