@@ -61,14 +61,18 @@ foreach case shdn_rise shdn_fall warn_rise warn_fall
   * points below mid-rail, once the changes are odd in number and lie within 40 uV
   * (0.024 C) of each other. A sweep with a node outside the rails has met a false
   * branch of the filter resistors' body (REF near -4e8 V at slow, 100 C), and the
-  * case is moved by 2 mC and swept again.
+  * case is moved by 2 mC and swept again. Newton can also leave a floating filter
+  * chain on such a branch in the step where the output turns, so a retried sweep also
+  * starts its grid 10 uV further on (warn_rise at fs met the branch at all four
+  * temperatures on one grid).
   set target = $celsius
   set attempt = 0
   set found = 0
   while ($found lt 3) and ($attempt lt 4)
     let shifted = $target + 0.002 * $attempt
     set celsius = $&shifted
-    set centre = $tap
+    let grid_start = $tap + 10e-6 * $attempt
+    set centre = $&grid_start
     set half_span = 4e-3
     set resolution = 40e-6
     set found = 0

@@ -11,6 +11,10 @@ Btemp die_temp 0 v=temper
 .save v(xdut.xopamp.first) v(xdut.xopamp.mirror) v(xdut.xopamp.pbias) v(xdut.xopamp.tail)
 .csparam nominal_vdd={vdd}
 
+* Trapezoidal integration rings on the taps after the hold switches open, by up to
+* 0.9 mV at fast with the comparator extracted, so the start-up is integrated by Gear.
+.option method=gear
+
 .control
 * POWER-UP
 tran 0.1u 150u
@@ -112,11 +116,15 @@ if (release = 0) or (valid_end = 0)
 end
 
 * reference and the comparators' inputs at the release, against the end of the run
-* Read on the last point before VALID crosses half the supply. The hold switches put a
-* step of tens of ns on VPTAT and the taps as they open, which the filter, open by then,
-* keeps from the comparator.
+* Read on the last point before VALID's last rise passes a tenth of the supply. VALID's
+* edge couples into the taps through the hold switches' gates, and they put a step of
+* tens of ns on VPTAT and the taps as they open, which the filter, open by then, keeps
+* from the comparator. Read at half the supply, the extracted comparator showed that
+* step (8.3 mV at tt).
 let vref_peak = vecmax(vref)
-let last_held = vecmax(time[0,points - 2] * (valid_rise gt 0))
+let valid_started = v(valid) gt (0.1 * nominal_vdd)
+let valid_start = valid_started[1,points - 1] - valid_started[0,points - 2]
+let last_held = vecmax(time[0,points - 2] * (valid_start gt 0))
 let at_release = time eq last_held
 let vref_release = vecmax(vref * at_release)
 let release_error_pct = 100 * (vref_release - $vref_settled) / $vref_settled
