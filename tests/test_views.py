@@ -105,8 +105,10 @@ def test_datasheet_wrong_unit_or_number_fails():
     row = next(line for line in DATASHEET_TEXT.splitlines() if line.startswith("| VALID release |"))
     with pytest.raises(views.ViewError, match="not us"):
         views.model_figures(DATASHEET_TEXT.replace(row, row.replace("| us |", "| ms |")))
+    cells = row.split("|")
+    cells[4] = " about 30 "
     with pytest.raises(views.ViewError, match="not a number"):
-        views.model_figures(DATASHEET_TEXT.replace(row, row.replace("| 29.8 |", "| about 30 |")))
+        views.model_figures(DATASHEET_TEXT.replace(row, "|".join(cells)))
 
 
 def test_pin_table_must_match_the_subcircuit():

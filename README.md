@@ -147,75 +147,69 @@ The model takes the die temperature and the supply as two real variables set by 
 
 ## Results
 
-The figures below come from the CI script, `.ci/run`, run on a clean clone of commit 4b8d75f, with one exception noted under the table. In every transistor row the bandgap core, op-amp and ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and the estimated wire loads between blocks. Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step, power-up, dip, top, model and trim benches set their own temperatures. The start-up and power-up benches run at 1.62 V at every corner.
+The figures below come from the CI script, `.ci/run`, run on this design machine on a clean clone of commit 3ba81a4. The three sign-off configurations simulate the circuit in three ways, named in the Source column:
+
+- notis (signoff/notis.toml, the specification's rows): the bandgap core, op-amp, ladder and start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by circuits/notis.spice. signoff prints these rows as "met on the schematic", because the comparator and the bench's load inverter are schematics.
+- notis_core (signoff/notis_core.toml, the drawn core's row): every block extracted.
+- notis_macro (signoff/notis_macro.toml, the macro's own rows): the whole macro's flat extraction, wires between the blocks included, at tt.
+
+Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step, power-up, dip, top, model and trim benches set their own temperatures. The start-up, power-up and dip benches run at 1.62 V at every corner.
 
 | Figure | Specification | tt | slow | fast | sf | fs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Shutdown trip, rising | 93 C to 117 C | 106.01 C | 105.97 C | 105.96 C | 105.54 C | 106.08 C | extracted core | met |
-| Shutdown trip, rising, 30 samples | 93 C to 117 C | 103.32 C to 108.56 C (mean 105.85, sigma 1.24) | | | | | extracted core | met |
-| Warning trip, rising | 68 C to 92 C | 80.91 C | 80.85 C | 80.89 C | 80.47 C | 81.01 C | extracted core | met |
-| Warning trip, rising, 30 samples | 68 C to 92 C | 78.32 C to 84.26 C (mean 80.70, sigma 1.33) | | | | | extracted core | met |
-| Shutdown hysteresis | 3 C to 8 C | 5.55 C | 5.56 C | 5.55 C | 5.54 C | 5.54 C | extracted core | met |
-| Shutdown hysteresis, 30 samples | 3 C to 8 C | 5.45 C to 5.62 C | | | | | extracted core | met |
-| Warning hysteresis | 3 C to 8 C | 5.62 C | 5.62 C | 5.61 C | 5.61 C | 5.57 C | extracted core | met |
-| Warning hysteresis, 30 samples | 3 C to 8 C | 5.47 C to 5.78 C | | | | | extracted core | met |
-| Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.113 C | 0.104 C | 0.127 C | 0.106 C | 0.078 C | extracted core | met |
-| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 16.2 us | 19.5 us | 13.3 us | 22.0 us | 13.1 us | extracted core | met |
-| Both flags valid after the same ramp | at most 50 us | 29.8 us | 40.8 us | 8.9 us | 35.0 us | 9.0 us | extracted core | met |
-| Loop phase margin (Tian's method at PG) | at least 50 deg | 77.4 deg | 86.5 deg | 68.2 deg | 84.7 deg | 70.8 deg | extracted core | met |
-| Supply current at 1.8 V, 27 C | at most 40 uA | 26.2 uA | | | | | extracted core | met |
-| Whole circuit with its logic does its job (power-ups at -40 C and 125 C, a state-started run with a trim write, a dip to 0.5 V at 112 C) | 1 | 1 | 1 | 1 | 1 | 1 | extracted core, logic in Icarus | met |
-| Model shutdown trip against the transistors | at most 1 C | 0.023 C | 0.000 C | 0.043 C | 0.028 C | 0.011 C | model and extracted core | met |
-| Shutdown trip after one-point trim, 30 samples (stretch) | within 2 C | error 0.05 C to 0.70 C | | | | | extracted core | met |
+| Shutdown trip, rising | 93 C to 117 C | 106.00 C | 105.95 C | 105.94 C | 105.53 C | 106.07 C | notis | met |
+| Shutdown trip, rising, 30 samples | 93 C to 117 C | 104.23 C to 107.76 C (mean 105.93, sigma 1.12) | | | | | notis | met |
+| Warning trip, rising | 68 C to 92 C | 80.90 C | 80.84 C | 80.88 C | 80.46 C | 81.00 C | notis | met |
+| Warning trip, rising, 30 samples | 68 C to 92 C | 78.59 C to 82.65 C (mean 80.74, sigma 1.20) | | | | | notis | met |
+| Shutdown hysteresis | 3 C to 8 C | 5.55 C | 5.55 C | 5.54 C | 5.55 C | 5.54 C | notis | met |
+| Shutdown hysteresis, 30 samples | 3 C to 8 C | 5.47 C to 5.65 C | | | | | notis | met |
+| Warning hysteresis | 3 C to 8 C | 5.62 C | 5.62 C | 5.61 C | 5.61 C | 5.57 C | notis | met |
+| Warning hysteresis, 30 samples | 3 C to 8 C | 5.55 C to 5.75 C | | | | | notis | met |
+| Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.115 C | 0.105 C | 0.127 C | 0.104 C | 0.079 C | notis | met |
+| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 16.0 us | 20.7 us | 13.3 us | 22.1 us | 13.1 us | notis | met |
+| Both flags valid after the same ramp | at most 50 us | 31.9 us | 44.0 us | 8.9 us | 37.7 us | 9.0 us | notis | met |
+| Loop phase margin (Tian's method at PG) | at least 50 deg | 77.4 deg | 86.5 deg | 68.1 deg | 84.7 deg | 70.8 deg | notis | met |
+| Supply current at 1.8 V, 27 C | at most 40 uA | 26.2 uA | | | | | notis | met |
+| Whole circuit with its logic does its job (power-ups at -40 C and 125 C, a state-started run with a trim write, a dip to 0.5 V at 112 C) | 1 | 1 | 1 | 1 | 1 | 1 | notis, logic in Icarus | met |
+| Model shutdown trip against the transistors | at most 1 C | 0.011 C | 0.016 C | 0.033 C | 0.020 C | 0.001 C | model and notis | met |
+| Shutdown trip after one-point trim, 30 samples (stretch) | within 2 C | error 0.01 C to 0.68 C | | | | | notis | met |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | | | RTL in Icarus | met |
 | Routed logic, DRC violations | 0 | 0 | | | | | OpenROAD flow | met |
 | Setup and hold slack at the slow corner, 5 % derate | at least 0 ns | 19.37 ns, 0.63 ns | | | | | OpenROAD flow | met |
 | Setup and hold slack at the fast corner, 5 % derate | at least 0 ns | 19.83 ns, 0.16 ns | | | | | OpenROAD flow | met |
-| Shutdown trip, rising, drawn core extracted (notis_core) | 93 C to 117 C | 106.01 C | 105.97 C | 105.96 C | 105.54 C | 106.08 C | extracted core | met, listed as open (see below) |
-| Comparator systematic offset, shutdown and warning (own row) | within 0.5 mV | 0.04 mV | 0.06 mV | 0.01 mV | 0.02 mV | 0.15 mV | schematic | met |
-| Comparator input pair, VSD less VDSAT (own row) | at least 50 mV | 309 mV | 331 mV | 284 mV | 425 mV | 126 mV | schematic | met |
-| Flag changes under 20 mV supply steps at mid-band (own row) | 0 | 0 | 0 | 0 | 0 | 0 | extracted core | met |
-| Reference peak during the ramp (own row) | at most 1.2 V | 1.336 V | 1.119 V | 1.437 V | 1.128 V | 1.460 V | extracted core | open at tt, fast and fs |
-| Reference within 1 %, rising once (own row) | at most 25 us | 16.2 us | 19.5 us | 13.3 us | 22.0 us | 13.1 us | extracted core | met |
-| VALID's release after the ramp (own row) | at most 45 us | 29.8 us | 40.7 us | 20.2 us | 34.9 us | 23.4 us | extracted core | met |
-| VREF at VALID's release against its settled value (own row) | within 2 % | 0.000 % | 0.000 % | -0.006 % | 0.000 % | -0.002 % | extracted core | met |
-| VPTAT less the worse upper tap at the release, against its final value (own row) | within 0.5 mV | -0.01 mV | 0.08 mV | 0.30 mV | 0.02 mV | 0.07 mV | extracted core | met |
-| Power-ups at 109 C and 84 C, and at 97.5 C: lowest flag above its trip after the ramp (own rows) | at least 0.9 VDD | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9997 | extracted core | met |
-| Power-ups at 84 C, 97.5 C and 72 C: flags below their trips right (own rows) | at most 50 us | 27.3 us | 32.6 us | 22.7 us | 23.2 us | 26.5 us | extracted core | met |
-| Dips at 112 C: lowest SHDN while the supply is above 1.2 V (own row) | at least 0.5 VDD | 0.999 | 0.998 | 1.000 | 0.999 | 1.000 | extracted core, outside CI | met |
-| Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us | extracted core, outside CI | met |
-| Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 21.3 us | 25.8 us | 17.0 us | 18.7 us | 19.6 us | extracted core, outside CI | met |
+| Shutdown trip, rising, every block extracted | 93 C to 117 C | 106.00 C | 105.95 C | 105.95 C | 105.53 C | 106.06 C | notis_core | met |
+| Comparator systematic offset, shutdown (own row) | within 0.5 mV | 0.04 mV | 0.06 mV | 0.01 mV | 0.02 mV | 0.14 mV | notis | met |
+| Comparator systematic offset, warning (own row) | within 0.5 mV | 0.04 mV | 0.07 mV | 0.01 mV | 0.02 mV | 0.15 mV | notis | met |
+| Comparator input pair, VSD less VDSAT of the worse device, shutdown (own row) | at least 50 mV | 309 mV | 331 mV | 284 mV | 425 mV | 126 mV | notis | met |
+| Flag changes under 20 mV supply steps at mid-band (own row) | 0 | 0 | 0 | 0 | 0 | 0 | notis | met |
+| Reference peak during the ramp (own row) | at most 1.2 V | 1.341 V | 1.125 V | 1.440 V | 1.134 V | 1.463 V | notis | open at tt, fast and fs |
+| Reference within 1 %, rising once (own row) | at most 25 us | 16.0 us | 20.7 us | 13.3 us | 22.1 us | 13.1 us | notis | met |
+| VALID's release after the ramp (own row) | at most 45 us | 31.8 us | 43.8 us | 21.5 us | 37.6 us | 25.0 us | notis | met |
+| VREF at VALID's release against its settled value (own row) | within 2 % | 0.009 % | 0.007 % | -0.002 % | 0.003 % | 0.006 % | notis | met |
+| VPTAT less the worse upper tap at the release, against its final value (own row) | within 0.5 mV | 0.01 mV | 0.00 mV | 0.11 mV | 0.00 mV | -0.01 mV | notis | met |
+| Power-ups at 109 C and 84 C: lowest flag above its trip after the ramp (own row) | at least 0.9 VDD | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9998 | notis | met |
+| Power-up at 84 C: shutdown flag right (own row) | at most 50 us | 28.2 us | 33.5 us | 23.6 us | 24.1 us | 27.5 us | notis | met |
+| Power-ups at 97.5 C and 72 C: flags below their trips right (own row) | at most 50 us | 28.9 us | 34.7 us | 24.3 us | 24.9 us | 28.4 us | notis | met |
+| Power-up at 97.5 C: lowest warning flag after the ramp (own row) | at least 0.9 VDD | 0.9999 | 0.9999 | 1.0000 | 0.9999 | 0.9999 | notis | met |
+| Dips at 112 C: lowest SHDN while the supply is above 1.2 V (own row) | at least 0.5 VDD | 1.000 | 1.000 | 1.000 | 0.999 | 1.000 | notis | met |
+| Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us | notis | met |
+| Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 23.4 us | 28.9 us | 18.9 us | 21.0 us | 22.2 us | notis | met |
+| Supply current, highest of 1.62 V and 1.98 V at -40 C and 125 C (own stretch row) | at most 40 uA | 37.0 uA | 31.9 uA | 43.9 uA | 36.3 uA | 38.7 uA | notis | missed at fast |
+| Macro: shutdown trip, rising (own row) | 93 C to 117 C | 105.999 C | | | | | notis_macro | met |
+| Macro: shutdown hysteresis (own row) | 3 C to 8 C | 5.552 C | | | | | notis_macro | met |
+| Macro: warning trip, rising (own row) | 68 C to 92 C | 80.902 C | | | | | notis_macro | met |
+| Macro: warning hysteresis (own row) | 3 C to 8 C | 5.617 C | | | | | notis_macro | met |
+| Macro: supply current at 1.8 V, 27 C (own row) | at most 40 uA | 26.22 uA | | | | | notis_macro | met |
 
-The three dip rows come from `signoff sim signoff/notis.toml dip --corner C` at each corner, run outside CI on commit 4bb5f4c, which adds the start-up's supply-fall detector (see VALID and fail-safe flags), with the start-up still a schematic. On that commit the start-up, power-up and supply-step benches also meet every row of theirs at the five corners except the reference peak, within 0.4 us and 0.002 V of the figures above (VALID's release at the slow corner 41.0 us against 40.7 us), and the start-up draws 478 nA of the 26.2 uA at tt (from its own supply pin, outside sign-off). With the start-up drawn and extracted (commit 267f85a, outside CI), the dip bench at tt gives 0.999, 0 us and 23.5 us, the hot power-up at tt 0.9999 and 28.2 us, and VALID's release moves from 29.9 us to 31.8 us at tt and from 41.0 us to 43.8 us at the slow corner, because the hold's wiring and the detector's well add about 90 fF to its 1.1 pF.
-
-The four mismatch rows come from `signoff sim signoff/notis.toml trip supply model --samples 30 -j 8`, run outside CI on commit 99c8243, whose trip search gives each comparator's tap and filter nodes starting guesses (below). All 35 trip runs of that sim passed, with no step retried; supply and model were stopped unrun for want of time. Its five corners and the 29 samples that CI finished agree with the CI run within 0.003 C. The draw is that of the default seed (seed 1), but the VALID circuits changed the netlist, so the samples differ from those of the runs before.
-
-The sign-off of notis on 4b8d75f ran its rows in 4089 s and was stopped during the planted faults, because it could no longer pass: sample 13 of the trip bench failed its shutdown falling search at 100.177 C on a transient whose operating point put the comparator's tap node at 2.74 V, on a false branch of the 9.1 MOhm filter resistor's body, so the four mismatch rows read no value. A retry 2 mC away met the same branch four times, so each comparator's tap and filter nodes are now given starting guesses at its selected tap before every transient (commit 99c8243), and sample 13 then passed every search with no retry. Of the planted faults, the filter switches left open fail the hot power-up row (hot flag at -0.003 of the supply at tt, slow and fs in a copy run outside CI), and VALID ignored by notis_ctrl fails the logic row (6317 failures in a copy run outside CI). The drawn core's configuration, notis_core, ended SIGNOFF OPEN on the same run: DRC, LVS, extraction and its layout fault pass for the three drawn cells, and its one row stands in signoff/pending with a reason that starts with 'tool:', because signoff counts it as extracted only once the start-up and the comparators are drawn too.
-
-notis_comp was drawn after the runs above (commit cce46d1). The drawn core's row and the macro's rows simulate it from its extraction, and the rows of signoff/notis.toml from its schematic (see Sign-off). On that commit, one bench at a time at tt (`signoff sim signoff/notis.toml BENCH --corner tt --samples 0`, and the trip of signoff/notis_core.toml), every row read as before, met except for the open VALID row of the dips:
-
-| Bench at tt, comparator extracted | Figures |
-|---|---|
-| trip | Shutdown 106.00 C rising, 5.55 C of hysteresis; warning 80.90 C, 5.62 C |
-| trip of notis_core | Shutdown 106.00 C rising |
-| comp_block | Offset 0.038 mV and 0.040 mV, pair margin 309 mV for both, a step across the band resolved in 64.9 us (57.3 us on the schematic) |
-| supply_step | No flag change, filtered inputs at least 2.36 mV from a change |
-| powerup_hot | Lowest hot flag 0.9995 of the supply, cold flag valid at 26.5 us |
-| dip | Lowest SHDN 0.9995 of the supply, flags valid 21.4 us after the supply returns, VALID high for 0.69 us at the bottom (the open row below) |
-
-The other corners and the mismatch samples have not yet been run with the drawn comparator. The pair's margin is now taken from the cell's labelled nets, with VDSAT from replicas of the pair in the bench, because the extraction renumbers the devices.
-
-The whole macro was drawn after that. On its flat extraction at tt (`signoff sim signoff/notis_macro.toml trip idd --corner tt`, on the tree committed as dd056f4), the rising shutdown trip is 105.999 C with 5.552 C of hysteresis, the rising warning trip 80.902 C with 5.617 C, and the supply current 26.22 uA, against 105.999 C and 80.901 C with the leaves extracted apart.
-
-In the CI run on a clean clone of commit a7e5df0, signoff/notis_core.toml ended SIGNOFF PASS with every block drawn and extracted: the rising shutdown trip reads 105.53 C to 106.06 C at the five corners, and the drawn core's 'tool:' row is gone. signoff/notis_macro.toml ended SIGNOFF PASS in the same run, with the macro's DRC, LVS, extraction and LEF clean, the figures of the paragraph above at tt, and the crossed taps caught by LVS.
-
-One row of the project's own is still missed and stands in signoff/pending with its best figures: VREF's peak at the corners where the core starts during the ramp. The two dip rows that stand there beside it from the CI run on 4b8d75f, a short drop of SHDN on the falling edge of a fast dip at fast and fs and VALID reading above half of a supply below 1 V at -40 C, are met at all five corners in the runs outside CI above. The start-up notes in doc/failures.md record the attempts on each.
+In that run signoff/notis.toml ended SIGNOFF OPEN, with every row met but VREF's peak, which stands in signoff/pending with its best figures, and its eight planted faults caught. signoff/notis_core.toml ended SIGNOFF PASS with every block drawn and extracted, and its three planted layout faults caught by LVS. signoff/notis_macro.toml ended SIGNOFF PASS, with the macro's DRC, LVS, extraction and LEF clean and the crossed taps caught by LVS. On the macro's flat extraction at tt the rising shutdown trip reads 105.999 C, as in notis_core with the blocks extracted apart, and the rising warning trip 80.902 C against 80.901 C in notis, so the wires between the blocks move neither trip by more than 0.001 C.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The model adds the kit's coefficient back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip (see Model below).
 
-Through the supply steps the comparator's filtered inputs stay at least 2.0 mV from a change (of 4.5 mV at mid-band) at tt, slow and fs, in runs of the supply_step bench outside CI on the held filter of 0.45 pF and 9.1 MOhm. Flags valid is now set by VALID's release on a cold die, so it is longest at slow and sf, where the hold's PG-mirrored current is smallest.
+The core current is PTAT, so the supply current is highest hot. Over both ends of the supply and of temperature it reaches 43.9 uA at fast, 1.98 V and 125 C, above the 40 uA that the specification sets at tt, 1.8 V and 27 C only. The project's own stretch row at 40 uA is missed there, and stands in signoff/pending.
 
-The trim search kept codes from -3 to +1 on the 30 samples, and every trimmed rising trip lies between 104.30 C and 105.68 C (CI run on 4b8d75f). The kept code is the first whose rising trip lies at or below 105.7 C, so the trimmed trip falls within one step below 105.7 C and its error is at most about half a step (0.7 C), whatever the untrimmed trip.
+Through the supply steps the comparator's filtered inputs stay at least 2.07 mV from a change (of about 4.5 mV at mid-band) at the five corners, on the held filter of 0.45 pF and 9.1 MOhm.
+
+The trim search kept codes from -2 to +1 on the 30 samples, and every trimmed rising trip lies between 104.32 C and 105.66 C. The kept code is the first whose rising trip lies at or below 105.7 C, so the trimmed trip falls within one step below 105.7 C and its error is at most about half a step (0.7 C), whatever the untrimmed trip.
 
 A second draw of the 30 mismatch samples (`make mismatch-seed7`, run once outside CI on commit 6fd95c8, before VALID and the held filter, and not run again since) gave every sample a value:
 
@@ -251,20 +245,20 @@ The model bench (`python3 -m notis.model_bench`, a command bench of signoff/noti
 - The kit's res_xhigh_po is nearly silent in .noise, so 4kTR of the two 9.1 MOhm filter resistors, the PTAT string and the ladder behind the tap is added by hand. The chance of chatter is the Gaussian tail of that noise against the band between the two edges' thresholds.
 - ngspice drops the body TC of res_xhigh_po. The body's own element line in the kit's card carries TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, about 25 C, at every corner. The card's `.model resbody` line, whose TC1 has a var_mult term, is referenced by no element. The model reads both coefficients from the body's line, prints them with the line it read, adds the TC back as a shift of the core current, so of VBE3 and VREF, and reports that shift apart. It is not in the figure compared with the transistors, which lack it too.
 
-Figures from the model bench in the CI run of the results above, with the drawn core extracted. The model, shift and noise figures are printed by the bench and kept in its command log; model_agreement is the row.
+Figures from the model bench in the CI run of the results above (notis, the comparator from its schematic). The model, shift and noise figures are printed by the bench and kept in its command log; model_agreement is the row.
 
 | Figure | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
 | Shutdown trip, rising, model | 105.99 C | 105.97 C | 105.91 C | 105.51 C | 106.07 C |
-| Shutdown trip, rising, transistors | 106.01 C | 105.97 C | 105.96 C | 105.54 C | 106.08 C |
-| Model error, row model_agreement (at most 1 C) | 0.023 C | 0.000 C | 0.043 C | 0.028 C | 0.011 C |
-| Warning trip, rising, model | 80.88 C | 80.84 C | 80.84 C | 80.44 C | 80.99 C |
+| Shutdown trip, rising, transistors | 106.00 C | 105.95 C | 105.94 C | 105.53 C | 106.07 C |
+| Model error, row model_agreement (at most 1 C) | 0.011 C | 0.016 C | 0.033 C | 0.020 C | 0.001 C |
+| Warning trip, rising, model | 80.88 C | 80.84 C | 80.84 C | 80.44 C | 81.00 C |
 | Hysteresis, shutdown and warning, model | 5.57 C, 5.60 C | 5.57 C, 5.60 C | 5.56 C, 5.59 C | 5.56 C, 5.59 C | 5.56 C, 5.59 C |
 | Shift of the shutdown and warning trips from the dropped resistor TC | +1.13 C, +0.71 C | +1.13 C, +0.71 C | +1.13 C, +0.71 C | +1.12 C, +0.70 C | +1.13 C, +0.71 C |
-| Comparator input noise at the rising shutdown trip, all and from .noise alone | 74 uV, 29 uV | 72 uV, 29 uV | 75 uV, 30 uV | 72 uV, 27 uV | 90 uV, 53 uV |
-| Chance of shutdown chatter, log10 | -3337 | -3473 | -3189 | -3514 | -0.41 |
+| Comparator input noise at the rising shutdown trip, all and from .noise alone | 74 uV, 29 uV | 73 uV, 29 uV | 76 uV, 30 uV | 72 uV, 28 uV | 92 uV, 57 uV |
+| Chance of shutdown chatter, log10 | -3272 | -3417 | -3120 | -3434 | -2115 |
 
-The figures are from the CI run on 4b8d75f. The shift is now about half of what the model gave while it read TC1 from the card's `.model resbody` line. The larger noise against the earlier 47 uV to 70 uV comes from the 9.1 MOhm filter resistors. At fs the chance of chatter is that of the falling edge, whose .noise reads 33.5 mV at the input against 70 uV to 90 uV at every other edge and corner. That figure is not yet explained and stands in signoff/pending.
+The shift is about half of what the model gave while it read TC1 from the card's `.model resbody` line. The larger noise against the earlier 47 uV to 70 uV comes from the 9.1 MOhm filter resistors. At fs the chance of chatter is that of the falling edge, whose .noise reads 89 uV at the input. It once read 33.5 mV, on a noise operating point whose filter resistor sat on a branch with no small signal, which the bench now rejects. In a sign-off of notis on a clean clone of b24b688, whose CI run failed, the bench found no warning crossing at fs, because the DC sweep met that branch at every temperature it tried, and a retried sweep now also moves its grid (doc/failures.md).
 
 `make model-spread` runs the two block decks alone on 30 mismatch samples at tt (seed 1, from a configuration that it writes under build/), and prints the spread of each block figure, its term in the shutdown trip (sensitivity times spread) and their sum. It ran once on commit 0cbf936. The block decks draw their own mismatch, not the whole circuit's, so only the statistics compare with the transistor run.
 
@@ -278,7 +272,7 @@ The figures are from the CI run on 4b8d75f. The shift is now about half of what 
 
 The largest terms are K (1.15 C, the M4/M1 mirror and Rs/R1), the loop offset (0.97 C), the comparator offset (0.59 C), dVBE at 105 C (0.44 C) and gamma (0.43 C). The sum taken as independent reads high because the loop offset moves VBE3 and L moves with K in the same samples.
 
-Every part of the specification is built. The open items, the drawn core's trip counted as extracted, the rows of the project's own above and the model's noise at fs, are listed in `signoff/pending` with their reasons, and CI prints the list.
+Every part of the specification is built. The open items are listed in `signoff/pending` with their reasons, and CI prints the list: VREF's peak, the locked rows that can't run on the macro's flat extraction, the comparator simulated from its schematic in signoff/notis.toml, and the supply current's stretch row at fast, 125 C.
 
 ## Sign-off
 
@@ -296,9 +290,9 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice, except that signoff/notis.toml simulates the comparator from its schematic: its extraction made each trip run about 40 % slower, and the 35 trip runs of that configuration then kept CI past its two hours (signoff/pending). signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
+Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice, except that signoff/notis.toml simulates the comparator from its schematic. The comparator's extraction made each trip run about 40 % slower, and the 35 trip runs of that configuration then kept CI past its two hours (signoff/pending). signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
 
-CI on commit 4b8d75f spent 4089 s (68 minutes) on the rows of notis alone, on 8 cores, before its planted faults, which take about ten minutes more. That is more than twice the 30 minutes that CI aims at, and more than the 1724 s to 1889 s of the runs before VALID (commits 2452910 and 3c7bc62). The configurations run side by side. Most of the time is the trip bench, 35 runs of 5 to 15 minutes under that load (five corners and 30 samples, each run four searches of at most nine transients of the whole circuit with the extracted core, 16000 CPU seconds in all), then the trim bench (30 runs), the supply, supply-step and dip benches and the whole-circuit bench with its logic. The shorter searches took 2 min 41 s at tt against 3 min 41 s for the old ones on a lightly loaded machine, but under CI's load each trip run took 5 to 8 minutes at tt.
+The CI script on a clean clone of commit 3ba81a4 took 2843 s (47 minutes) on this design machine's 8 cores, against the 30 minutes that CI aims at. Side by side, notis spent 2342 s on its rows and 487 s on its planted faults, notis_core 582 s on its row and notis_macro 430 s on its rows. The project's CI took 6515 s on commit b24b688, whose work differs only in the start-up and model benches. That is 2.3 times as long, and leaves a small margin to CI's limit of two hours. Most of the time is the trip bench of notis, 35 runs of the whole circuit (five corners and 30 samples, each run four searches of at most nine transients), then its trim bench (30 runs), the supply, supply-step, power-up and dip benches and the whole-circuit bench with its logic, and the trip runs of the other two configurations on the extracted comparator and the flat macro.
 
 `make BENCH CORNER=slow` runs one bench at one corner (`SAMPLES=30` adds the mismatch samples of its rows). `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. `make views` writes the Verilog views, and `make model-view` runs the behavioural model's bench. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
 

@@ -1,6 +1,6 @@
 # NOTIS over-temperature monitor
 
-NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 26.2 uA at 1.8 V and 27 C (tt).
+NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 26.2 uA at 1.8 V and 27 C (tt), and at most 43.9 uA over the corners, the supply range and temperature.
 
 A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfet_01v8 mirrors, and a two-stage Miller op-amp closes the loop through the mirror gate (PG). The core current is PTAT. A mirrored copy of it through a string of the core's own resistor unit gives VPTAT, which rises by 1.60 mV/C, and a third branch through R2 and Q3 gives a reference VREF near 1.11 V. A start-up cell biases the op-amp while VREF is low, so that the op-amp pulls PG down itself and the core rises once, and it also decides VALID. A res_xhigh_po ladder divides VREF into four taps, TSH and TSL for shutdown and TWH and TWL for warning. Two continuous-time comparators hold VPTAT against the taps. While a flag is low its comparator compares VPTAT with the upper tap (TSH or TWH), and once the flag rises it switches to the lower tap (TSL or TWL), which gives the hysteresis. Each comparator low-passes the difference of its inputs with a 13 us filter, so that steps on the supply do not move a flag. A third output, VALID, is high only while the flags can be trusted, and while it is low both flags are forced high. The trip is a ratio of resistors and mirrors plus one VBE, and does not depend on the absolute resistance.
 
@@ -8,9 +8,9 @@ A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfe
 |---|---|
 | notis_bgr | Bandgap core, VPTAT and VREF. Drawn |
 | notis_opamp | Two-stage Miller op-amp of the core loop, pfet_01v8_lvt input pair. Drawn |
-| notis_startup | Start-up of the core, and the decision of VALID |
+| notis_startup | Start-up of the core, and the decision of VALID. Drawn |
 | notis_ladder | Threshold ladder with the trim selector on TSH and TSL. Drawn |
-| notis_comp | Comparator with tap-switched hysteresis and input filter, its output forced high while VALID is low, one for each flag |
+| notis_comp | Comparator with tap-switched hysteresis and input filter, its output forced high while VALID is low, one for each flag. Drawn |
 
 ## Pins
 
@@ -46,50 +46,52 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 
 | Run | Command | Commit |
 |---|---|---|
-| CI | The CI script on a clean clone, both sign-off configurations, 30 mismatch samples of the default draw (seed 1). The sign-off of notis was stopped after its rows, during its planted faults, because sample 13 of the trip bench had failed (see the README's results) | 4b8d75f |
-| Trip | `signoff sim signoff/notis.toml trip --samples 30`, the five corners and 30 samples, with the trip search's starting guesses for the comparators' tap and filter nodes | 99c8243 |
+| CI | The CI script on a clean clone: the three sign-off configurations side by side, 30 mismatch samples of the default draw (seed 1) | 3ba81a4 |
 | Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
 | Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
 | Plots | `make plots`, the histogram from the trip run's 30 samples | 99c8243 |
 | Views | `signoff sim signoff/notis.toml views`, the behavioural model's bench in Icarus | c7e8086 |
-| Fall | `signoff sim signoff/notis.toml BENCH --corner C` for the dip, start-up, power-up, supply-step and current benches at each corner, with the supply-fall detector and the start-up as a schematic | 4bb5f4c |
 
-"Extracted" means that the bandgap core, the op-amp and the ladder are simulated from their extracted layouts (capacitance only), with the start-up and the comparators as schematics and estimated wire loads between the blocks, as in the runs named in the table above. Since then the start-up and the comparators are drawn as well. The specification's rows now simulate the start-up extracted and the comparators as schematics, because the extracted comparators made CI too slow and moved the taps at VALID's release (see the README's Sign-off section). The drawn core's row and the macro's own rows simulate every block extracted.
+The Source column names the configuration whose run gave the figure. In notis, the specification's rows, the bandgap core, the op-amp, the ladder and the start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by the top-level schematic. The comparators' extraction made each trip run about 40 % slower, and CI could not finish in its two hours (see the README's Sign-off section). In notis_core, the drawn core's row, every block is extracted. In notis_macro, the macro's own rows, the whole macro is extracted flat at tt, with the wires between the blocks. "Extracted core" names the older runs before VALID, with the core, the op-amp and the ladder extracted and the rest as schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Shutdown trip, rising | Untrimmed | 105.54 | 106.01 | 106.08 | C | 93 to 117 | CI | Extracted |
-| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 103.32 | 105.85 | 108.56 | C | 93 to 117 | Trip | Extracted |
-| Shutdown trip, rising, mismatch | tt, 30 samples, seed 7 | 103.25 | 106.06 | 108.51 | C | 93 to 117 | Seed 7 | Extracted |
-| Warning trip, rising | Untrimmed | 80.47 | 80.91 | 81.01 | C | 68 to 92 | CI | Extracted |
-| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.32 | 80.70 | 84.26 | C | 68 to 92 | Trip | Extracted |
-| Shutdown hysteresis | | 5.54 | 5.55 | 5.56 | C | 3 to 8 | CI | Extracted |
-| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.45 | 5.56 | 5.62 | C | 3 to 8 | Trip | Extracted |
-| Warning hysteresis | | 5.57 | 5.62 | 5.62 | C | 3 to 8 | CI | Extracted |
-| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.47 | 5.63 | 5.78 | C | 3 to 8 | Trip | Extracted |
-| Shutdown trip shift | 1.62 V to 1.98 V, magnitude | 0.078 | 0.113 | 0.127 | C | at most 1.5 | CI | Extracted |
-| Shutdown trip step | One trim code, tt | | 1.39 | | C | | Trim codes | Extracted |
-| Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 13.1 | 16.2 | 22.0 | us | at most 50; at most 25 (the project's own) | CI | Extracted |
-| Reference peak | Same ramp | 1.119 | 1.336 | 1.460 | V | at most 1.2 (the project's own), open at tt, fast and fs | CI | Extracted |
-| VALID release | Same ramp | 20.2 | 29.8 | 40.7 | us | at most 45 (the project's own) | CI | Extracted |
-| VPTAT less the worse upper tap at VALID's release, against its final value | Same ramp | -0.01 | -0.01 | 0.30 | mV | within 0.5 (the project's own) | CI | Extracted |
-| Flags valid | Same ramp | 8.9 | 29.8 | 40.8 | us | at most 50 | CI | Extracted |
-| Flag above its trip, lowest after the ramp | Power-ups with the die at 109, 97.5 and 84 C | 0.9997 | 0.9999 | | VDD | at least 0.9 (the project's own) | CI | Extracted |
-| Flag below its trip valid | Power-ups with the die at 97.5, 84 and 72 C | 22.7 | 27.3 | 32.6 | us | at most 50 (the project's own) | CI | Extracted |
-| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | 0.998 | 0.999 | | VDD | at least 0.5 (the project's own) | Fall | Extracted |
-| VALID above half the supply at the bottom of a dip | Same dips at 112 C and -40 C | 0 | 0 | 0 | us | 0 (the project's own) | Fall | Extracted |
-| Flags right after the supply returns | Same dips | 17.0 | 21.3 | 25.8 | us | at most 50 (the project's own) | Fall | Extracted |
-| Loop phase margin | Tian's method at PG | 68.2 | 77.4 | 86.5 | deg | at least 50 | CI | Extracted |
-| Supply current | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 | CI | Extracted |
-| Whole circuit with its logic does its job | Power-up at -40 C and 125 C, state-started run at 92.5 C with a trim write, dip to 0.5 V at 112 C, notis_ctrl in Icarus beside it | 1 | 1 | 1 | | 1 | CI | Extracted |
-| Shutdown trip, rising, drawn core configuration | Untrimmed | 105.54 | 106.01 | 106.08 | C | 93 to 117 | CI | Extracted |
+| Shutdown trip, rising | Untrimmed | 105.53 | 106.00 | 106.07 | C | 93 to 117 | CI | notis |
+| Shutdown trip, rising, every block extracted | Untrimmed | 105.53 | 106.00 | 106.06 | C | 93 to 117 | CI | notis_core |
+| Shutdown trip, rising, macro | Untrimmed, tt | | 106.00 | | C | 93 to 117 (the project's own row) | CI | notis_macro |
+| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 104.23 | 105.93 | 107.76 | C | 93 to 117 | CI | notis |
+| Shutdown trip, rising, mismatch | tt, 30 samples, seed 7 | 103.25 | 106.06 | 108.51 | C | 93 to 117 | Seed 7 | Extracted core |
+| Warning trip, rising | Untrimmed | 80.46 | 80.90 | 81.00 | C | 68 to 92 | CI | notis |
+| Warning trip, rising, macro | Untrimmed, tt | | 80.90 | | C | 68 to 92 (the project's own row) | CI | notis_macro |
+| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.59 | 80.74 | 82.65 | C | 68 to 92 | CI | notis |
+| Shutdown hysteresis | | 5.54 | 5.55 | 5.55 | C | 3 to 8 | CI | notis |
+| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.47 | 5.56 | 5.65 | C | 3 to 8 | CI | notis |
+| Warning hysteresis | | 5.57 | 5.62 | 5.62 | C | 3 to 8 | CI | notis |
+| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.55 | 5.63 | 5.75 | C | 3 to 8 | CI | notis |
+| Shutdown trip shift | 1.62 V to 1.98 V, magnitude | 0.079 | 0.115 | 0.127 | C | at most 1.5 | CI | notis |
+| Shutdown trip step | One trim code, tt | | 1.39 | | C | | Trim codes | Extracted core |
+| Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 13.1 | 16.0 | 22.1 | us | at most 50; at most 25 (the project's own) | CI | notis |
+| Reference peak | Same ramp | 1.125 | 1.341 | 1.463 | V | at most 1.2 (the project's own), open at tt, fast and fs | CI | notis |
+| VALID release | Same ramp | 21.5 | 31.8 | 43.8 | us | at most 45 (the project's own) | CI | notis |
+| VPTAT less the worse upper tap at VALID's release, against its final value | Same ramp | -0.01 | 0.01 | 0.11 | mV | within 0.5 (the project's own) | CI | notis |
+| Flags valid | Same ramp | 8.9 | 31.9 | 44.0 | us | at most 50 | CI | notis |
+| Flag above its trip, lowest after the ramp | Power-ups with the die at 109, 97.5 and 84 C | 0.9998 | 0.9999 | | VDD | at least 0.9 (the project's own) | CI | notis |
+| Flag below its trip valid | Power-ups with the die at 97.5, 84 and 72 C | 23.6 | 28.9 | 34.7 | us | at most 50 (the project's own) | CI | notis |
+| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | 0.999 | 1.000 | | VDD | at least 0.5 (the project's own) | CI | notis |
+| VALID above half the supply at the bottom of a dip | Same dips at 112 C and -40 C | 0 | 0 | 0 | us | 0 (the project's own) | CI | notis |
+| Flags right after the supply returns | Same dips | 18.9 | 23.4 | 28.9 | us | at most 50 (the project's own) | CI | notis |
+| Loop phase margin | Tian's method at PG | 68.1 | 77.4 | 86.5 | deg | at least 50 | CI | notis |
+| Supply current | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 | CI | notis |
+| Supply current, macro | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 (the project's own row) | CI | notis_macro |
+| Supply current over the corners | 1.62 V and 1.98 V, -40 C and 125 C, every corner | 17.4 | | 43.9 | uA | at most 40 (the project's own stretch row), missed at fast, 125 C | CI | notis |
+| Whole circuit with its logic does its job | Power-up at -40 C and 125 C, state-started run at 92.5 C with a trim write, dip to 0.5 V at 112 C, notis_ctrl in Icarus beside it | 1 | 1 | 1 | | 1 | CI | notis |
 | Comparator systematic offset | Shutdown and warning | | 0.04 | 0.15 | mV | -0.5 to 0.5 (the project's own) | CI | Schematic |
-| Comparator input pair, VSD less VDSAT | Worse device | 126 | 309 | 425 | mV | at least 50 (the project's own) | CI | Schematic |
-| Flag changes under supply steps | ±20 mV, 100 ns edges, each flag at mid-band in each state | 0 | 0 | 0 | | 0 (the project's own) | CI | Extracted |
-| Model shutdown trip against the transistors | Magnitude, rising | 0.000 | 0.023 | 0.043 | C | at most 1 | CI | Model and extracted |
+| Comparator input pair, VSD less VDSAT | Worse device | 126 | 309 | 426 | mV | at least 50 (the project's own) | CI | Schematic |
+| Flag changes under supply steps | ±20 mV, 100 ns edges, each flag at mid-band in each state | 0 | 0 | 0 | | 0 (the project's own) | CI | notis |
+| Model shutdown trip against the transistors | Magnitude, rising | 0.001 | 0.011 | 0.033 | C | at most 1 | CI | Model and notis |
 | Shutdown trip shift from the resistor TC that ngspice drops | Added back by the model, rising | 1.12 | 1.13 | 1.13 | C | | CI | Model |
-| Comparator input noise, rms | At the rising shutdown trip, .noise with 4kTR added by hand | 72 | 74 | 90 | uV | | CI | Model, estimate |
-| Shutdown trip after one-point trim (stretch) | 30 samples, magnitude of the error | 0.05 | | 0.70 | C | within 2 | CI | Extracted |
+| Comparator input noise, rms | At the rising shutdown trip, .noise with 4kTR added by hand | 72 | 74 | 92 | uV | | CI | Model, estimate |
+| Shutdown trip after one-point trim (stretch) | 30 samples, magnitude of the error | 0.01 | | 0.68 | C | within 2 | CI | notis |
 | Logic bench failures, reset unknowns | | | 0, 0 | | | 0 | CI | RTL in Icarus |
 | Routed logic, DRC violations | sky130hd | | 0 | | | 0 | CI | OpenROAD flow |
 | Setup and hold slack, slow corner, 5 % derate | ss, -40 C, 1.60 V | | 19.37, 0.63 | | ns | at least 0 | CI | OpenROAD flow |
@@ -97,11 +99,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 
 The trips move by less than 0.6 C across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The kit's coefficient (TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, from the body's own line in the card) shifts the core current, and so VBE3 and VREF. The model adds it back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip at tt, so a part is expected to trip near 107 C and 81.6 C untrimmed. Both stay inside the specification's windows, and the trim reaches 10 C each way.
 
-The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 70 uV to 90 uV of noise, so chatter from noise alone is negligible. At fs the falling shutdown crossing first read 33.5 mV, because the noise analysis's own operating point put a filter resistor on a branch with no small signal; the model bench now rejects such a point, and the edge reads 90.4 uV (`signoff sim signoff/notis.toml model --corner fs` after 064af98).
-
-The drawn-core row is the one row of the drawn core's own configuration. It is met at all five corners, but the sign-off lists it as open, because it will not count the row as extracted while the start-up is a schematic.
-
-The comparator has since been drawn (commit cce46d1). On its extraction at tt the offsets read 0.038 mV and 0.040 mV, the pair margin 309 mV, the rising trips 106.00 C and 80.90 C with 5.55 C and 5.62 C of hysteresis, and the supply-step, hot power-up and dip rows hold as in the table (single runs at tt with `signoff sim ... --corner tt --samples 0`). The other corners are not yet run on it.
+The noise figures are estimates from .noise, with 4kTR of the comparator's input filter resistors, the PTAT string and the ladder behind the tap added by hand, because the kit's res_xhigh_po body is silent in .noise and ngspice has no periodic noise analysis. The hysteresis band is about 9 mV against 72 uV to 92 uV of noise, so chatter from noise alone is negligible. At fs the falling shutdown crossing once read 33.5 mV, because the noise analysis's own operating point put a filter resistor on a branch with no small signal. The model bench now rejects such a point, and the edge reads 89.2 uV (CI).
 
 ## Typical curves
 
@@ -173,11 +171,11 @@ The whole macro is 606.0 um x 338.0 um (204,830 um2), drawn by layout/notis.tcl 
 
 ![notis_startup](notis_startup.png)
 
-*Figure 10. notis_startup. The PMOS row is above the channel of m3 tracks, one a net, the NMOS row below it, the hold and fall capacitors under the rows, and the divider on the right.*
+*Figure 11. notis_startup. The PMOS row is above the channel of m3 tracks, one a net, the NMOS row below it, the hold and fall capacitors under the rows, and the divider on the right.*
 
 ## Power-up and reset
 
-From the start of a power-up until VALID rises, both WARN and SHDN are forced high. VALID rises once the supply sense reads a good supply, the start-up has let go, and a hold of about 18 us at tt has run out since both (30 us to 41 us after the start of a 10 us ramp to 1.62 V at tt, sf and slow, 20 us to 24 us at fast and fs). A flag whose trip lies below the die therefore reads high from the end of the ramp on, and one whose trip lies above the die falls within 50 us of the start of the ramp. With the start-up drawn and extracted, the hold's wiring adds about 90 fF to its 1.1 pF, and VALID rises at 31.8 us at tt and 43.8 us at the slow corner (start-up bench outside CI on commit 267f85a). A host that reads WARN and SHDN directly must treat them as asserted while VALID is low.
+From the start of a power-up until VALID rises, both WARN and SHDN are forced high. VALID rises once the supply sense reads a good supply, the start-up has let go, and a hold of about 18 us at tt has run out since both. After the start of a 10 us ramp to 1.62 V, VALID rises at 31.8 us at tt, 37.6 us at sf and 43.8 us at slow, and at 21.5 us and 25.0 us at fast and fs (CI). A flag whose trip lies below the die therefore reads high from the end of the ramp on, and one whose trip lies above the die falls within 50 us of the start of the ramp. A host that reads WARN and SHDN directly must treat them as asserted while VALID is low.
 
 In a supply dip below about 1.5 V VALID falls and both flags are forced high, and once the supply returns VALID rises again after the same hold, with the flags right within 50 us of the return. A fast fall is caught by its size rather than by the supply sense. VREF falls with the supply, so the sense still reads a good supply, and the hold capacitor, which keeps the old supply, drives a pull-down on VALID once VDD has fallen about 0.2 V below it. In a dip with 1 us edges VALID falls near 1.40 V at fs, before the core collapses, and stays low at the bottom of a dip to 0.5 V, where the supply is too low for any receiver.
 
@@ -192,7 +190,7 @@ The trim is a test at one temperature, and it must approach the rising trip from
 3. Step the code down by one, every pin changing in one write, and read SHDN after each write. The taps settle through the comparator's input filter, so each code is held for 100 us before SHDN is read.
 4. Keep the first code at which SHDN rises.
 
-The trimmed rising trip then lies within half a step of 105 C. A part whose SHDN is already high at +7, or still low at -8, is outside the trim range, which reaches about 10 C each way from the untrimmed trip. On 30 mismatch samples at tt (the stretch row, CI) the search kept codes from -3 to +1, and the trimmed rising trips lay between 104.37 C and 105.66 C.
+The trimmed rising trip then lies within half a step of 105 C. A part whose SHDN is already high at +7, or still low at -8, is outside the trim range, which reaches about 10 C each way from the untrimmed trip. On 30 mismatch samples at tt (the stretch row, CI) the search kept codes from -2 to +1, and the trimmed rising trips lay between 104.32 C and 105.66 C.
 
 ## Integration views
 

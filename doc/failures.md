@@ -99,7 +99,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 
 ## Whole macro
 
-- **The model bench found no warning crossing at fs in CI.** With the comparator's schematic of 14 filter units a resistor, the DC sweep of warn_rise left the rails at all four temperatures that the bench tries (REF's unit nodes near 3.6 kV). The reference chain carries no DC current, and in the step where the output turns, Newton moved its nodes onto the false branch of the body, whose resistance falls to zero hundreds of volts across a unit. A retried sweep now also starts its grid 10 uV further on, and warn_rise at fs is found at the second try (model error 0.0005 C at fs, `signoff sim signoff/notis.toml model --corner fs`). The first try is unchanged, so the other cases and corners read as before.
+- **The model bench found no warning crossing at fs.** The CI run on b24b688 failed, and a sign-off of notis on a clean clone of that commit showed why. With the comparator's schematic of 14 filter units a resistor, the DC sweep of warn_rise left the rails at all four temperatures that the bench tries (REF's unit nodes near 3.6 kV). The reference chain carries no DC current, and in the step where the output turns, Newton moved its nodes onto the false branch of the body, whose resistance falls to zero hundreds of volts across a unit. A retried sweep now also starts its grid 10 uV further on, and warn_rise at fs is found at the second try (model error 0.0005 C at fs, `signoff sim signoff/notis.toml model --corner fs`). The first try is unchanged, so the other cases and corners read as before.
 
 - **The macro's rows could not run in the two locked configurations.** With notis listed with its layout, signoff extracts it flat, so the trip bench held notis and none of the leaves, and the drawn core's row (about notis_bgr) read "not measured". The macro now has a configuration of its own, signoff/notis_macro.toml, with its own rows on the trips and the supply current, and the locked configurations keep the leaves.
 - **The ladder's base_fine lost its name in the macro's extraction.** The node lies between two resistors in series, which LVS merges, so signoff could not name it from the schematic, and the label inside the ladder does not survive the flattening. The trip bench's .ic on it was a syntax error. The top cell now labels it xladder_base_fine, as signoff names a flattened net (Magic refuses a "/" in a label).
