@@ -49,7 +49,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | CI | The CI script on a clean clone: the three sign-off configurations side by side, 30 mismatch samples of the default draw (seed 1) | 3ba81a4 |
 | Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
 | Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
-| Plots | `make plots`, the histogram from the trip run's 30 samples | 99c8243 |
+| Plots | `make plots`, with VALUES set to the values.csv of the CI script's run on 3ba81a4 for the histogram | f3129cb |
 | Views | `signoff sim signoff/notis.toml views`, the behavioural model's bench in Icarus | c7e8086 |
 
 The Source column names the configuration whose run gave the figure. In notis, the specification's rows, the bandgap core, the op-amp, the ladder and the start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by the top-level schematic. The comparators' extraction made each trip run about 40 % slower, and CI could not finish in its two hours (see the README's Sign-off section). In notis_core, the drawn core's row, every block is extracted. In notis_macro, the macro's own rows, the whole macro is extracted flat at tt, with the wires between the blocks. "Extracted core" names the older runs before VALID, with the core, the op-amp and the ladder extracted and the rest as schematics.
@@ -105,23 +105,23 @@ The noise figures are estimates from .noise, with 4kTR of the comparator's input
 
 ![VPTAT and the four taps against temperature](vptat_taps.png)
 
-*Figure 1. VPTAT and the four taps against temperature at tt, from operating points of the whole circuit with the extracted core, each judged as the trip search judges its steps. VPTAT crosses TSH at 105.99 C and TWH at 80.89 C, against rising trips of 106.01 C and 80.91 C from the trip bench. VPTAT rises from -40 C to 125 C at 1.61 mV/C to 0.651 V. Run vptat_taps of `make plots` at tt, on the circuits and layout of commit 99c8243, drawn by doc/plots.py.*
+*Figure 1. VPTAT and the four taps against temperature at tt, from operating points of the whole circuit, each judged as the trip search judges its steps. VPTAT crosses TSH at 105.97 C and TWH at 80.88 C, against rising trips of 106.00 C and 80.90 C from the trip bench. VPTAT rises from -40 C to 125 C at 1.61 mV/C to 0.651 V. Run vptat_taps of `make plots` at tt on commit f3129cb, drawn by doc/plots.py.*
 
 ![Histograms of the rising trips under mismatch](trip_histogram.png)
 
-*Figure 2. Rising warning and shutdown trips of the 30 mismatch samples at tt, seed 1, with the specification's limits dashed, from the trip run on 99c8243, drawn by doc/plots.py. The second draw of seed 7 gave 103.25 C to 108.51 C for the shutdown trip (table above).*
+*Figure 2. Rising warning and shutdown trips of the 30 mismatch samples at tt, seed 1, with the specification's limits dashed, from the CI script's run on 3ba81a4, drawn by doc/plots.py. The second draw of seed 7 gave 103.25 C to 108.51 C for the shutdown trip (table above).*
 
 ![Power-up at the slow corner](startup_slow.png)
 
-*Figure 3. VDD, VREF, both flags and VALID during a 10 us supply ramp to 1.62 V at the slow corner (ss, -40 C). VREF is within 1 % at 19.5 us. Both flags are forced high until VALID rises at 40.7 us, and are valid (low at -40 C) from 40.8 us. The dashed line is the 50 us limit. Run startup of `make plots` at the slow corner on commit 99c8243 with the extracted core, drawn by doc/plots.py.*
+*Figure 3. VDD, VREF, both flags and VALID during a 10 us supply ramp to 1.62 V at the slow corner (ss, -40 C). VREF is within 1 % at 20.7 us. Both flags are forced high until VALID rises at 43.8 us, and are valid (low at -40 C) from 44.0 us. The dashed line is the 50 us limit. Run startup of `make plots` at the slow corner on commit f3129cb, drawn by doc/plots.py.*
 
 ![Loop gain of the bandgap loop](loop_gain.png)
 
-*Figure 4. Loop gain of the closed bandgap loop at PG by Tian's method at tt, with the crossover at 142 kHz and 77.4 degrees of phase margin. Run loop of `make plots` at tt on commit 99c8243 with the extracted core, drawn by doc/plots.py.*
+*Figure 4. Loop gain of the closed bandgap loop at PG by Tian's method at tt, with the crossover at 142 kHz and 77.4 degrees of phase margin. Run loop of `make plots` at tt on commit f3129cb, drawn by doc/plots.py.*
 
 ![Hot power-up and three supply dips](dip_hot.png)
 
-*Figure 5. VDD, VREF, SHDN and VALID at tt with the die at 112 C: a 10 us ramp to 1.8 V, then dips to 1.3 V, 0.9 V and 0.5 V for 20 us with 1 us edges. SHDN is forced high from the ramp on and stays above half the supply throughout at tt. VALID rises after the hold, falls in each dip, and rises again about 14.4 us after the supply returns. Run dip of `make plots` at tt on commit 99c8243 with the extracted core, drawn by doc/plots.py.*
+*Figure 5. VDD, VREF, SHDN and VALID at tt with the die at 112 C: a 10 us ramp to 1.8 V, then dips to 1.3 V, 0.9 V and 0.5 V for 20 us with 1 us edges. SHDN is forced high from the ramp on and stays above half the supply throughout at tt. VALID rises after the hold, falls in each dip, and rises again about 16 us after the supply returns. Run dip of `make plots` at tt on commit f3129cb, drawn by doc/plots.py.*
 
 ## Layout
 
