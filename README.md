@@ -290,7 +290,7 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice, except that signoff/notis.toml simulates the comparator from its schematic. The comparator's extraction made each trip run about 40 % slower, and the 35 trip runs of that configuration then kept CI past its two hours (signoff/pending). signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
+Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice, except that signoff/notis.toml simulates the comparator from its schematic. With the comparator extracted each trip run takes 4 % to 18 % longer (the five corners of notis_core against those of notis in the CI script's run on 3ba81a4), and an earlier cut took CI past its two hours, so the 35 trip runs of that configuration keep the schematic while CI's margin is small (signoff/pending). signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
 
 The CI script on a clean clone of commit 3ba81a4 took 2843 s (47 minutes) on this design machine's 8 cores, against the 30 minutes that CI aims at. Side by side, notis spent 2342 s on its rows and 487 s on its planted faults, notis_core 582 s on its row and notis_macro 430 s on its rows. The project's CI took 6515 s on commit b24b688, whose work differs only in the start-up and model benches. That is 2.3 times as long, and leaves a small margin to CI's limit of two hours. Most of the time is the trip bench of notis, 35 runs of the whole circuit (five corners and 30 samples, each run four searches of at most nine transients), then its trim bench (30 runs), the supply, supply-step, power-up and dip benches and the whole-circuit bench with its logic, and the trip runs of the other two configurations on the extracted comparator and the flat macro.
 

@@ -52,7 +52,7 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 | Plots | `make plots`, with VALUES set to the values.csv of the CI script's run on 3ba81a4 for the histogram | f3129cb |
 | Views | `signoff sim signoff/notis.toml views`, the behavioural model's bench in Icarus | c7e8086 |
 
-The Source column names the configuration whose run gave the figure. In notis, the specification's rows, the bandgap core, the op-amp, the ladder and the start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by the top-level schematic. The comparators' extraction made each trip run about 40 % slower, and CI could not finish in its two hours (see the README's Sign-off section). In notis_core, the drawn core's row, every block is extracted. In notis_macro, the macro's own rows, the whole macro is extracted flat at tt, with the wires between the blocks. "Extracted core" names the older runs before VALID, with the core, the op-amp and the ladder extracted and the rest as schematics.
+The Source column names the configuration whose run gave the figure. In notis, the specification's rows, the bandgap core, the op-amp, the ladder and the start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by the top-level schematic. With the comparators extracted each trip run takes up to 18 % longer, which CI's two hours cannot yet spare (see the README's Sign-off section). In notis_core, the drawn core's row, every block is extracted. In notis_macro, the macro's own rows, the whole macro is extracted flat at tt, with the wires between the blocks. "Extracted core" names the older runs before VALID, with the core, the op-amp and the ladder extracted and the rest as schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run | Source |
 |---|---|---|---|---|---|---|---|---|

@@ -104,4 +104,4 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **The macro's rows could not run in the two locked configurations.** With notis listed with its layout, signoff extracts it flat, so the trip bench held notis and none of the leaves, and the drawn core's row (about notis_bgr) read "not measured". The macro now has a configuration of its own, signoff/notis_macro.toml, with its own rows on the trips and the supply current, and the locked configurations keep the leaves.
 - **The ladder's base_fine lost its name in the macro's extraction.** The node lies between two resistors in series, which LVS merges, so signoff could not name it from the schematic, and the label inside the ladder does not survive the flattening. The trip bench's .ic on it was a syntax error. The top cell now labels it xladder_base_fine, as signoff names a flattened net (Magic refuses a "/" in a label).
 - **Node paths built at run time missed the flat names.** signoff rewrites v(xdut.xbgr.e2) to v(xdut.xbgr_e2) where the path is written out or ends in a variable after the instance, but not a path held whole in a loop variable (xbgr.e2 in a foreach list) or with the instance in a variable (x{$flag}). The trip search now loops over each block's nodes apart and names each comparator's ref in full.
-- **The extracted comparator slowed CI and moved the taps at VALID's release.** Each filter resistor is drawn as 14 units, and each unit's body and heads add nodes and a behavioural resistor to the netlist. A trip run with the comparator extracted took 444 s against 323 s with its schematic at tt, and in a CI run on 3ee7577 the trip runs at slow and sf passed 30 minutes under the load of three configurations side by side. With the comparator extracted the startup bench read 3.68 mV at slow and 1.00 mV at fast for VPTAT less TSH at VALID's release, against -0.01 mV to 0.11 mV with its schematic. signoff/notis.toml now simulates the comparator from its schematic, and the drawn core's row and the macro's rows from its extraction. The tap error was the bench's. Read at half the supply, the point fell inside VALID's edge, which couples into the taps through the hold switches' gates, and trapezoidal integration rang on the taps after it (0.92 mV at fast when read before the edge). The bench now reads before VALID's last rise passes a tenth of the supply and is integrated by Gear, and the error reads -0.10 mV to 0.12 mV at the five corners with the comparator extracted and -0.008 mV to 0.11 mV with its schematic (the startup bench at each corner on b24b688's circuits). The run time still keeps the comparator's schematic in signoff/notis.toml.
+- **The extracted comparator slowed CI and moved the taps at VALID's release.** Each filter resistor is drawn as 14 units, and each unit's body and heads add nodes and a behavioural resistor to the netlist. A trip run with the comparator extracted took 444 s against 323 s with its schematic at tt, and in a CI run on 3ee7577 the trip runs at slow and sf passed 30 minutes under the load of three configurations side by side. With the comparator extracted the startup bench read 3.68 mV at slow and 1.00 mV at fast for VPTAT less TSH at VALID's release, against -0.01 mV to 0.11 mV with its schematic. signoff/notis.toml now simulates the comparator from its schematic, and the drawn core's row and the macro's rows from its extraction. The tap error was the bench's. Read at half the supply, the point fell inside VALID's edge, which couples into the taps through the hold switches' gates, and trapezoidal integration rang on the taps after it (0.92 mV at fast when read before the edge). The bench now reads before VALID's last rise passes a tenth of the supply and is integrated by Gear, and the error reads -0.10 mV to 0.12 mV at the five corners with the comparator extracted and -0.008 mV to 0.11 mV with its schematic (the startup bench at each corner on b24b688's circuits). The run time still keeps the comparator's schematic in signoff/notis.toml. In the CI script's run on 3ba81a4 the drawn core's trip runs, with the comparator extracted, took 4 % to 18 % longer than those of signoff/notis.toml at the same corners.
