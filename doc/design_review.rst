@@ -346,8 +346,9 @@ and the next steps of the plan were read against the circuit as built.
      - Breaks the fail-safe goals even with the filters cleared at release
      - Held filters (R30). At 2.7 pF the held capacitor still loaded the taps, by up to
        7.5 mV at the release at fs, hence the smaller capacitor.
-     - ``startup`` prints VPTAT less each upper tap on the last point before the release,
-       against its value at 150 us, with a row of the project's own at 0.5 mV.
+     - ``startup`` prints VPTAT less each upper tap on the last point before VALID's edge
+       passes a tenth of the supply, against its value at 150 us, with a row of the
+       project's own at 0.5 mV.
    * - R33
      - Extraction renames what the benches probe: the pair-headroom rows probed the
        comparator's devices by name, and a flat extraction of the top renames every inner
