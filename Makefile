@@ -3,7 +3,6 @@ SAMPLES ?= 0
 LAYOUT_CELLS := notis_bgr notis_opamp notis_ladder notis_comp notis_startup notis
 CONFIG := signoff/notis.toml
 CORE := signoff/notis_core.toml
-MACRO := signoff/notis_macro.toml
 BENCHES := trip supply supply_step startup powerup_hot powerup_cold dip loop idd top trim model bgr_block opamp_block comp_block
 CROSSINGS := ss_125c_1v62 ff_m40c_1v98 ff_125c_1v62 ss_m40c_1v62_rc_low ff_125c_1v98_rc_high
 CROSSING_BENCHES := bgr_block opamp_block comp_block ladder_taps startup
@@ -15,7 +14,7 @@ SCHEMATIC_BENCHES := bgr_block opamp_block
 all: views check
 
 # MAIN JOB
-# The whole circuit's trips at the typical corner, with the drawn core extracted.
+# The whole circuit's trips at the typical corner, on the drawn macro's flat extraction.
 main: layout
 	signoff sim $(CONFIG) trip --corner tt --samples 0
 
@@ -67,17 +66,17 @@ plots: layout
 test:
 	python3 -m pytest -q tests
 
-# The three configurations run side by side, because DRC, LVS and extraction leave most
-# cores idle. The drawn core's and the macro's reports are printed once the whole
-# circuit's is done, and any verdict's failure fails the target.
+# The two configurations run side by side, because DRC, LVS and extraction leave most
+# cores idle. The drawn macro's report is printed once the whole circuit's is done,
+# with the time each configuration took, and either verdict's failure fails the target.
 signoff: layout
-	signoff run $(CORE) > build/signoff-core.log 2>&1 & core=$$!; \
-	signoff run $(MACRO) > build/signoff-macro.log 2>&1 & macro=$$!; \
+	start=$$(date +%s); \
+	{ signoff run $(CORE); status=$$?; echo "notis_core took $$(( $$(date +%s) - start )) s"; exit $$status; } > build/signoff-core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); main=$$?; \
+	echo "notis took $$(( $$(date +%s) - start )) s"; \
 	wait $$core; core_status=$$?; \
-	wait $$macro; macro_status=$$?; \
-	cat build/signoff-macro.log build/signoff-core.log; \
-	test $$core_status = 0 -a $$macro_status = 0 -a $$main = 0
+	cat build/signoff-core.log; \
+	test $$core_status = 0 -a $$main = 0
 
 check: test signoff
 

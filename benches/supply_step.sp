@@ -110,8 +110,19 @@ foreach flag shdn warn
       let va_vb = v(xdut.va) - v(xdut.vb)
       let top = $supply + 0.05
       let outside = 0
-      foreach node vref vptat pg ibop va vb xbgr.e2 xbgr.e3 tsh tsl twh twl xladder.fine20 xladder.base_fine xopamp.first xopamp.mirror xopamp.pbias xopamp.tail
+      * Each block's nodes in a loop of their own, so that the paths still name nets in a
+      * flat extraction of the whole macro, where xbgr.e2 becomes xbgr_e2.
+      foreach node vref vptat pg ibop va vb tsh tsl twh twl
         let outside = outside + (v(xdut.{$node}) gt top) + (v(xdut.{$node}) lt -0.05)
+      end
+      foreach node e2 e3
+        let outside = outside + (v(xdut.xbgr.{$node}) gt top) + (v(xdut.xbgr.{$node}) lt -0.05)
+      end
+      foreach node fine20 base_fine
+        let outside = outside + (v(xdut.xladder.{$node}) gt top) + (v(xdut.xladder.{$node}) lt -0.05)
+      end
+      foreach node first mirror pbias tail
+        let outside = outside + (v(xdut.xopamp.{$node}) gt top) + (v(xdut.xopamp.{$node}) lt -0.05)
       end
       let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
       set vref_settled = $&vref_settled
@@ -161,7 +172,12 @@ foreach flag shdn warn
       let changes = changes + start_wrong
 
       * closest approach of the comparator's filtered inputs, positive while the state holds
-      let gap = v(xdut.x{$flag}.ref_filtered) - v(xdut.x{$flag}.in_filtered)
+      * each comparator named in full, so that the path also names its net in the flat macro
+      if $flag_differs = 0
+        let gap = v(xdut.xshdn.ref_filtered) - v(xdut.xshdn.in_filtered)
+      else
+        let gap = v(xdut.xwarn.ref_filtered) - v(xdut.xwarn.in_filtered)
+      end
       if $start_level gt 0
         let gap = -gap
       end

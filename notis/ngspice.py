@@ -37,13 +37,44 @@ def environment():
     }
 
 
+def flat_macro(netlist):
+    """Whether the cells' netlist defines notis as one flat extraction, in which the net
+    e2 of xbgr is the node xbgr_e2 of notis, with no instance of a leaf inside it."""
+    text = Path(netlist).read_text(errors="replace")
+    macro = re.search(r"(?ims)^\.subckt\s+notis\s.*?^\.ends", text)
+    return bool(macro) and not re.search(r"(?im)^x\S*\s.*\snotis_\w+\s*$", macro[0])
+
+
+def inlined(text, root):
+    """TEXT with each .include of a file under benches/ replaced by that file, so that every
+    node path of the deck can be read and renamed in one text."""
+
+    def read(match):
+        path = root / match[1]
+        return inlined(path.read_text(), root) if match[1].startswith("benches/") and path.is_file() else match[0]
+
+    return re.sub(r"(?im)^\.include\s+(\S+)[ \t]*$", read, text)
+
+
+def flat_paths(text, instance="xdut"):
+    """Node paths through the leaves of INSTANCE as they are named in the macro's flat
+    extraction: xdut.xbgr.e2 becomes xdut.xbgr_e2, and xdut.xbgr.{$node} xdut.xbgr_{$node}."""
+    return re.sub(
+        rf"(?i)(?<![\w.])({instance}\.)((?:x[\w\[\]]*\.)+)",
+        lambda match: match[1] + match[2].replace(".", "_"),
+        text,
+    )
+
+
 def run(name, body, folder=None, header=None, netlist=None):
     """Run one ngspice deck built from the corner's header, the cells and BODY.
 
     BODY holds the deck below its title and includes. The deck and its log are kept
     in FOLDER (the command bench's run folder by default) as NAME.sp and NAME.log.
     A non-zero exit, an error line or a node that does not exist raises. The run's
-    time is bounded by signoff's own time-out of the bench.
+    time is bounded by signoff's own time-out of the bench. Where the cells' netlist
+    holds the macro's flat extraction, the deck's own files are read into it and its
+    paths through the leaves renamed to the extraction's nets.
     """
     folder = Path(folder or os.environ["SIGNOFF_DIR"])
     header = header or os.environ["SIGNOFF_HEADER"]
@@ -53,6 +84,8 @@ def run(name, body, folder=None, header=None, netlist=None):
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{root}' )\n")
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    if flat_macro(netlist):
+        body = flat_paths(inlined(body, root))
     deck.write_text(f"NOTIS {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
     env = dict(os.environ, ROOT=str(root))
     with open(log, "w") as output:

@@ -286,6 +286,10 @@ def trip_figures(lines):
     }
 
 
+def shutdown_figures(lines):
+    return {"shutdown_rise_c": search(parse(lines), "shdn", "rise")}
+
+
 def supply_figures(lines, low_vdd=1.62, high_vdd=1.98):
     searches = parse(lines)
     at_low = search(searches, "shdn", "rise", low_vdd)
@@ -295,8 +299,8 @@ def supply_figures(lines, low_vdd=1.62, high_vdd=1.98):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 2) or argv[0] not in ("trip", "supply"):
-        print("usage: python3 -m notis.trips trip|supply [LOG]", file=sys.stderr)
+    if len(argv) not in (1, 2) or argv[0] not in ("trip", "shutdown", "supply"):
+        print("usage: python3 -m notis.trips trip|shutdown|supply [LOG]", file=sys.stderr)
         return 2
     path = argv[1] if len(argv) == 2 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
@@ -307,6 +311,8 @@ def main(argv=None):
             raise TripError(f"the log names a missing node: {missing[0]}")
         if argv[0] == "trip":
             figures = trip_figures(lines)
+        elif argv[0] == "shutdown":
+            figures = shutdown_figures(lines)
         else:
             figures, (at_low, at_high) = supply_figures(lines)
             print(f"shutdown trip {at_low:.3f} C at 1.62 V, {at_high:.3f} C at 1.98 V")

@@ -119,3 +119,17 @@ def test_command_line_prints_figures(capsys):
 def test_command_line_fails_outside_the_bracket(capsys):
     assert trips.main(["trip", str(CASES / "trip_outside_bracket.log")]) == 1
     assert "outside" in capsys.readouterr().err
+
+
+def test_command_line_prints_the_rising_shutdown_trip_alone(capsys):
+    assert trips.main(["shutdown", str(CASES / "trip_known.log")]) == 0
+    out = capsys.readouterr().out
+    assert "shutdown_rise_c = 104.3" in out
+    assert out.count(" = ") == 1
+
+
+def test_rising_shutdown_alone_needs_its_search(tmp_path, capsys):
+    log = tmp_path / "no_search.log"
+    log.write_text("reference from a power-up to 1.8 V at 105 C: VREF 1.1147 V\n")
+    assert trips.main(["shutdown", str(log)]) == 1
+    assert "expected one search, found 0" in capsys.readouterr().err
