@@ -359,9 +359,42 @@ and the next steps of the plan were read against the circuit as built.
      - The comparator bench reads the pair from labelled nets and replica devices. Each
        instance of the macro carries its schematic name, and base_fine is labelled in the
        top cell. Every net that a bench names was found in the macro's extraction.
-     - ``comp_block`` on the extracted comparator; ``trip`` and ``idd`` of
-       signoff/notis_macro.toml on the macro's flat extraction, where a missing node voids
-       the run.
+     - ``comp_block`` on the extracted comparator (run outside CI); every whole-circuit
+       bench of signoff/notis.toml on the macro's flat extraction, where a missing node
+       voids the run.
+
+Fifth review: the whole macro drawn
+-----------------------------------
+
+Two findings of this round are closed; the others (the readout's budgets, the Newton count
+of a trip run, supply ripple) belong to later steps of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - Once the locked rows name notis and notis is listed with its layout, the project's
+       own rows on whole-circuit benches (supply steps, start-up release, power-ups, dips,
+       supply current at the corners) still named a leaf and read "not measured".
+     - About 13 met rows fail CI
+     - Those rows name notis, in the same change as the lock.
+     - The CI script on a clean clone of e27e185.
+   * - R43
+     - The specification's rows never ran on the drawn macro with its wires: the macro's
+       own rows were held to tt for a cost that a trip run on the flat macro does not have.
+     - Rows signed off on a netlist other than the drawn one
+     - Both configurations list notis with its layout; every whole-circuit bench runs on
+       its flat extraction at five corners and 30 samples. The macro's own configuration
+       is gone.
+     - ``trip``, ``supply``, ``startup``, ``top`` and the other whole-circuit benches of
+       signoff/notis.toml, and the drawn row of signoff/notis_core.toml, in the CI script
+       on a clean clone of e27e185.
 
 Changes since the plan
 ----------------------

@@ -147,69 +147,63 @@ The model takes the die temperature and the supply as two real variables set by 
 
 ## Results
 
-The figures below come from the CI script, `.ci/run`, run on this design machine on a clean clone of commit 3ba81a4. The three sign-off configurations simulate the circuit in three ways, named in the Source column:
+The figures below come from the CI script, `.ci/run`, run on this design machine on a clean clone of commit e27e185. The two sign-off configurations are named in the Source column:
 
-- notis (signoff/notis.toml, the specification's rows): the bandgap core, op-amp, ladder and start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by circuits/notis.spice. signoff prints these rows as "met on the schematic", because the comparator and the bench's load inverter are schematics.
-- notis_core (signoff/notis_core.toml, the drawn core's row): every block extracted.
-- notis_macro (signoff/notis_macro.toml, the macro's own rows): the whole macro's flat extraction, wires between the blocks included, at tt.
+- notis (signoff/notis.toml, the specification's rows): every bench that holds the whole circuit (trip, supply, supply-step, start-up, power-up, dip, supply current, the whole circuit with its logic, the trim search and the model's transistor trip) runs on the drawn macro's flat extraction, every block and the wires between them (capacitance only). The block benches run on their leaves' own extractions, except that the comparator's (comp_block, the loop bench and the model's comparator deck) simulate its schematic (signoff/pending). signoff prints the whole-circuit rows as "met on the schematic" because the benches' load inverters, the kit's sky130_fd_sc_hd__inv_1, are schematics.
+- notis_core (signoff/notis_core.toml, the drawn row): the rising shutdown trip on the same flat extraction of the macro, with DRC and LVS of every block and of the macro, and the macro's LEF.
 
 Corners: tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high), fast (ff, 1.98 V, 125 C, low), sf (1.62 V, -40 C) and fs (1.62 V, 125 C). The trip, supply, supply-step, power-up, dip, top, model and trim benches set their own temperatures. The start-up, power-up and dip benches run at 1.62 V at every corner.
 
 | Figure | Specification | tt | slow | fast | sf | fs | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Shutdown trip, rising | 93 C to 117 C | 106.00 C | 105.95 C | 105.94 C | 105.53 C | 106.07 C | notis | met |
-| Shutdown trip, rising, 30 samples | 93 C to 117 C | 104.23 C to 107.76 C (mean 105.93, sigma 1.12) | | | | | notis | met |
+| Shutdown trip, rising | 93 C to 117 C | 106.00 C | 105.95 C | 105.95 C | 105.53 C | 106.06 C | notis | met |
+| Shutdown trip, rising, 30 samples | 93 C to 117 C | 103.00 C to 108.14 C (mean 106.18, sigma 1.29) | | | | | notis | met |
 | Warning trip, rising | 68 C to 92 C | 80.90 C | 80.84 C | 80.88 C | 80.46 C | 81.00 C | notis | met |
-| Warning trip, rising, 30 samples | 68 C to 92 C | 78.59 C to 82.65 C (mean 80.74, sigma 1.20) | | | | | notis | met |
-| Shutdown hysteresis | 3 C to 8 C | 5.55 C | 5.55 C | 5.54 C | 5.55 C | 5.54 C | notis | met |
-| Shutdown hysteresis, 30 samples | 3 C to 8 C | 5.47 C to 5.65 C | | | | | notis | met |
-| Warning hysteresis | 3 C to 8 C | 5.62 C | 5.62 C | 5.61 C | 5.61 C | 5.57 C | notis | met |
-| Warning hysteresis, 30 samples | 3 C to 8 C | 5.55 C to 5.75 C | | | | | notis | met |
-| Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.115 C | 0.105 C | 0.127 C | 0.104 C | 0.079 C | notis | met |
-| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 16.0 us | 20.7 us | 13.3 us | 22.1 us | 13.1 us | notis | met |
-| Both flags valid after the same ramp | at most 50 us | 31.9 us | 44.0 us | 8.9 us | 37.7 us | 9.0 us | notis | met |
+| Warning trip, rising, 30 samples | 68 C to 92 C | 78.11 C to 83.88 C (mean 81.26, sigma 1.14) | | | | | notis | met |
+| Shutdown hysteresis | 3 C to 8 C | 5.55 C | 5.55 C | 5.55 C | 5.55 C | 5.54 C | notis | met |
+| Shutdown hysteresis, 30 samples | 3 C to 8 C | 5.47 C to 5.64 C | | | | | notis | met |
+| Warning hysteresis | 3 C to 8 C | 5.62 C | 5.62 C | 5.61 C | 5.61 C | 5.61 C | notis | met |
+| Warning hysteresis, 30 samples | 3 C to 8 C | 5.48 C to 5.75 C | | | | | notis | met |
+| Shutdown trip shift, 1.62 V to 1.98 V | at most 1.5 C | 0.115 C | 0.105 C | 0.127 C | 0.107 C | 0.081 C | notis | met |
+| Reference within 1 % after a 10 us ramp to 1.62 V | at most 50 us | 16.1 us | 20.6 us | 13.3 us | 22.0 us | 13.1 us | notis | met |
+| Both flags valid after the same ramp | at most 50 us | 32.0 us | 44.1 us | 9.0 us | 37.9 us | 9.0 us | notis | met |
 | Loop phase margin (Tian's method at PG) | at least 50 deg | 77.4 deg | 86.5 deg | 68.1 deg | 84.7 deg | 70.8 deg | notis | met |
 | Supply current at 1.8 V, 27 C | at most 40 uA | 26.2 uA | | | | | notis | met |
 | Whole circuit with its logic does its job (power-ups at -40 C and 125 C, a state-started run with a trim write, a dip to 0.5 V at 112 C) | 1 | 1 | 1 | 1 | 1 | 1 | notis, logic in Icarus | met |
-| Model shutdown trip against the transistors | at most 1 C | 0.011 C | 0.016 C | 0.033 C | 0.020 C | 0.001 C | model and notis | met |
-| Shutdown trip after one-point trim, 30 samples (stretch) | within 2 C | error 0.01 C to 0.68 C | | | | | notis | met |
+| Model shutdown trip against the transistors | at most 1 C | 0.011 C | 0.017 C | 0.034 C | 0.018 C | 0.003 C | model and notis | met |
+| Shutdown trip after one-point trim, 30 samples (stretch) | within 2 C | error 0.03 C to 0.66 C | | | | | notis | met |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | | | RTL in Icarus | met |
 | Routed logic, DRC violations | 0 | 0 | | | | | OpenROAD flow | met |
 | Setup and hold slack at the slow corner, 5 % derate | at least 0 ns | 19.37 ns, 0.63 ns | | | | | OpenROAD flow | met |
 | Setup and hold slack at the fast corner, 5 % derate | at least 0 ns | 19.83 ns, 0.16 ns | | | | | OpenROAD flow | met |
-| Shutdown trip, rising, every block extracted | 93 C to 117 C | 106.00 C | 105.95 C | 105.95 C | 105.53 C | 106.06 C | notis_core | met |
-| Comparator systematic offset, shutdown (own row) | within 0.5 mV | 0.04 mV | 0.06 mV | 0.01 mV | 0.02 mV | 0.14 mV | notis | met |
-| Comparator systematic offset, warning (own row) | within 0.5 mV | 0.04 mV | 0.07 mV | 0.01 mV | 0.02 mV | 0.15 mV | notis | met |
-| Comparator input pair, VSD less VDSAT of the worse device, shutdown (own row) | at least 50 mV | 309 mV | 331 mV | 284 mV | 425 mV | 126 mV | notis | met |
+| Shutdown trip, rising, drawn macro (the drawn row) | 93 C to 117 C | 106.00 C | 105.95 C | 105.95 C | 105.53 C | 106.06 C | notis_core | met |
+| Comparator systematic offset, shutdown (own row) | within 0.5 mV | 0.04 mV | 0.06 mV | 0.01 mV | 0.02 mV | 0.14 mV | notis, comparator schematic | met |
+| Comparator systematic offset, warning (own row) | within 0.5 mV | 0.04 mV | 0.07 mV | 0.01 mV | 0.02 mV | 0.15 mV | notis, comparator schematic | met |
+| Comparator input pair, VSD less VDSAT of the worse device, shutdown (own row) | at least 50 mV | 309 mV | 331 mV | 284 mV | 425 mV | 126 mV | notis, comparator schematic | met |
 | Flag changes under 20 mV supply steps at mid-band (own row) | 0 | 0 | 0 | 0 | 0 | 0 | notis | met |
-| Reference peak during the ramp (own row) | at most 1.2 V | 1.341 V | 1.125 V | 1.440 V | 1.134 V | 1.463 V | notis | open at tt, fast and fs |
-| Reference within 1 %, rising once (own row) | at most 25 us | 16.0 us | 20.7 us | 13.3 us | 22.1 us | 13.1 us | notis | met |
-| VALID's release after the ramp (own row) | at most 45 us | 31.8 us | 43.8 us | 21.5 us | 37.6 us | 25.0 us | notis | met |
-| VREF at VALID's release against its settled value (own row) | within 2 % | 0.009 % | 0.007 % | -0.002 % | 0.003 % | 0.006 % | notis | met |
-| VPTAT less the worse upper tap at the release, against its final value (own row) | within 0.5 mV | 0.01 mV | 0.00 mV | 0.11 mV | 0.00 mV | -0.01 mV | notis | met |
-| Power-ups at 109 C and 84 C: lowest flag above its trip after the ramp (own row) | at least 0.9 VDD | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9998 | notis | met |
-| Power-up at 84 C: shutdown flag right (own row) | at most 50 us | 28.2 us | 33.5 us | 23.6 us | 24.1 us | 27.5 us | notis | met |
-| Power-ups at 97.5 C and 72 C: flags below their trips right (own row) | at most 50 us | 28.9 us | 34.7 us | 24.3 us | 24.9 us | 28.4 us | notis | met |
-| Power-up at 97.5 C: lowest warning flag after the ramp (own row) | at least 0.9 VDD | 0.9999 | 0.9999 | 1.0000 | 0.9999 | 0.9999 | notis | met |
-| Dips at 112 C: lowest SHDN while the supply is above 1.2 V (own row) | at least 0.5 VDD | 1.000 | 1.000 | 1.000 | 0.999 | 1.000 | notis | met |
+| Reference peak during the ramp (own row) | at most 1.2 V | 1.341 V | 1.123 V | 1.439 V | 1.133 V | 1.462 V | notis | open at tt, fast and fs |
+| Reference within 1 %, rising once (own row) | at most 25 us | 16.1 us | 20.6 us | 13.3 us | 22.0 us | 13.1 us | notis | met |
+| VALID's release after the ramp (own row) | at most 45 us | 31.8 us | 43.9 us | 21.5 us | 37.6 us | 25.1 us | notis | met |
+| VREF at VALID's release against its settled value (own row) | within 2 % | 0.008 % | 0.023 % | 0.009 % | 0.026 % | 0.004 % | notis | met |
+| VPTAT less the worse upper tap at the release, against its final value (own row) | within 0.5 mV | -0.02 mV | -0.07 mV | 0.09 mV | -0.03 mV | -0.14 mV | notis | met |
+| Power-ups at 109 C and 84 C: lowest flag above its trip after the ramp (own row) | at least 0.9 VDD | 0.9996 | 0.9999 | 0.9994 | 0.9995 | 0.9995 | notis | met |
+| Power-up at 84 C: shutdown flag right (own row) | at most 50 us | 28.2 us | 33.6 us | 23.7 us | 24.1 us | 27.6 us | notis | met |
+| Power-ups at 97.5 C and 72 C: flags below their trips right (own row) | at most 50 us | 29.1 us | 34.7 us | 24.3 us | 24.9 us | 28.4 us | notis | met |
+| Power-up at 97.5 C: lowest warning flag after the ramp (own row) | at least 0.9 VDD | 0.9996 | 0.9996 | 0.9995 | 0.9995 | 0.9995 | notis | met |
+| Dips at 112 C: lowest SHDN while the supply is above 1.2 V (own row) | at least 0.5 VDD | 0.999 | 0.999 | 1.000 | 0.999 | 0.999 | notis | met |
 | Dips: time VALID reads above half the supply at the bottom (own row) | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us | notis | met |
-| Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 23.4 us | 28.9 us | 18.9 us | 21.0 us | 22.2 us | notis | met |
-| Supply current, highest of 1.62 V and 1.98 V at -40 C and 125 C (own stretch row) | at most 40 uA | 37.0 uA | 31.9 uA | 43.9 uA | 36.3 uA | 38.7 uA | notis | missed at fast |
-| Macro: shutdown trip, rising (own row) | 93 C to 117 C | 105.999 C | | | | | notis_macro | met |
-| Macro: shutdown hysteresis (own row) | 3 C to 8 C | 5.552 C | | | | | notis_macro | met |
-| Macro: warning trip, rising (own row) | 68 C to 92 C | 80.902 C | | | | | notis_macro | met |
-| Macro: warning hysteresis (own row) | 3 C to 8 C | 5.617 C | | | | | notis_macro | met |
-| Macro: supply current at 1.8 V, 27 C (own row) | at most 40 uA | 26.22 uA | | | | | notis_macro | met |
+| Dips at 112 C and -40 C: flags right after the supply returns (own row) | at most 50 us | 23.6 us | 29.0 us | 19.0 us | 21.2 us | 22.3 us | notis | met |
+| Supply current, highest of 1.62 V and 1.98 V at -40 C and 125 C, as simulated with the resistor body TC dropped (own stretch row) | at most 40 uA | 37.0 uA | 31.9 uA | 43.9 uA | 36.3 uA | 38.7 uA | notis | missed at fast |
 
-In that run signoff/notis.toml ended SIGNOFF OPEN, with every row met but VREF's peak, which stands in signoff/pending with its best figures, and its eight planted faults caught. signoff/notis_core.toml ended SIGNOFF PASS with every block drawn and extracted, and its three planted layout faults caught by LVS. signoff/notis_macro.toml ended SIGNOFF PASS, with the macro's DRC, LVS, extraction and LEF clean and the crossed taps caught by LVS. On the macro's flat extraction at tt the rising shutdown trip reads 105.999 C, as in notis_core with the blocks extracted apart, and the rising warning trip 80.902 C against 80.901 C in notis, so the wires between the blocks move neither trip by more than 0.001 C.
+In that run signoff/notis.toml ended SIGNOFF OPEN, with every row met but VREF's peak, which stands in signoff/pending with its best figures, and its eight planted faults caught. signoff/notis_core.toml ended SIGNOFF PASS, with every block and the macro clean in DRC and LVS, the macro's LEF checked, the drawn row met at the five corners, and its four planted layout faults caught by LVS. On the flat macro the trips read as they did in the CI script's run on 3ba81a4, with the leaves extracted apart, the comparators as schematics and the blocks joined by the schematic: the rising shutdown trip read 105.94 C and 106.07 C at fast and fs then and 105.95 C and 106.06 C now, and every other corner's trips, and the warning trips, are the same to the printed 0.01 C. So the wires between the blocks and the comparators' extraction move the trips by less than the search's resolution of 0.05 C. The 30 samples are other draws than that run's (104.23 C to 107.76 C), which simulated another netlist under the same seed.
 
 The trips barely move across the corners because ngspice drops the temperature coefficient of res_xhigh_po and the trip is a ratio of resistors and mirrors. The model adds the kit's coefficient back and reports the shift apart, about +1.1 C on the shutdown trip and +0.7 C on the warning trip (see Model below).
 
-The core current is PTAT, so the supply current is highest hot. Over both ends of the supply and of temperature it reaches 43.9 uA at fast, 1.98 V and 125 C, above the 40 uA that the specification sets at tt, 1.8 V and 27 C only. The project's own stretch row at 40 uA is missed there, and stands in signoff/pending.
+The core current is PTAT, so the supply current is highest hot. Over both ends of the supply and of temperature it reaches 43.9 uA at fast, 1.98 V and 125 C as simulated, above the 40 uA that the specification sets at tt, 1.8 V and 27 C only. That figure is ngspice's operating point, which drops the resistor body TC, so a part draws more when hot, since the core current (dVBE over res_xhigh_po) rises as the resistors fall. The project's own stretch row at 40 uA is missed there, and stands in signoff/pending.
 
-Through the supply steps the comparator's filtered inputs stay at least 2.07 mV from a change (of about 4.5 mV at mid-band) at the five corners, on the held filter of 0.45 pF and 9.1 MOhm.
+Through the supply steps the comparator's filtered inputs stay at least 2.24 mV from a change (of about 4.5 mV at mid-band) at the five corners, on the held filter of 0.45 pF and 9.1 MOhm.
 
-The trim search kept codes from -2 to +1 on the 30 samples, and every trimmed rising trip lies between 104.32 C and 105.66 C. The kept code is the first whose rising trip lies at or below 105.7 C, so the trimmed trip falls within one step below 105.7 C and its error is at most about half a step (0.7 C), whatever the untrimmed trip.
+The trim search kept codes from -2 to +1 on the 30 samples, and every trimmed rising trip lies between 104.34 C and 105.65 C. The kept code is the first whose rising trip lies at or below 105.7 C, so the trimmed trip falls within one step below 105.7 C and its error is at most about half a step (0.7 C), whatever the untrimmed trip.
 
 A second draw of the 30 mismatch samples (`make mismatch-seed7`, run once outside CI on commit 6fd95c8, before VALID and the held filter, and not run again since) gave every sample a value:
 
@@ -245,13 +239,13 @@ The model bench (`python3 -m notis.model_bench`, a command bench of signoff/noti
 - The kit's res_xhigh_po is nearly silent in .noise, so 4kTR of the two 9.1 MOhm filter resistors, the PTAT string and the ladder behind the tap is added by hand. The chance of chatter is the Gaussian tail of that noise against the band between the two edges' thresholds.
 - ngspice drops the body TC of res_xhigh_po. The body's own element line in the kit's card carries TC1 of -1.47e-3/K and TC2 of 2.7e-6/K2, about 25 C, at every corner. The card's `.model resbody` line, whose TC1 has a var_mult term, is referenced by no element. The model reads both coefficients from the body's line, prints them with the line it read, adds the TC back as a shift of the core current, so of VBE3 and VREF, and reports that shift apart. It is not in the figure compared with the transistors, which lack it too.
 
-Figures from the model bench in the CI run of the results above (notis, the comparator from its schematic). The model, shift and noise figures are printed by the bench and kept in its command log; model_agreement is the row.
+Figures from the model bench in the CI run of the results above (notis: the block decks on the leaves, the comparator's schematic among them, and the transistor trip on the flat macro). The model, shift and noise figures are printed by the bench and kept in its command log; model_agreement is the row.
 
 | Figure | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
 | Shutdown trip, rising, model | 105.99 C | 105.97 C | 105.91 C | 105.51 C | 106.07 C |
-| Shutdown trip, rising, transistors | 106.00 C | 105.95 C | 105.94 C | 105.53 C | 106.07 C |
-| Model error, row model_agreement (at most 1 C) | 0.011 C | 0.016 C | 0.033 C | 0.020 C | 0.001 C |
+| Shutdown trip, rising, transistors | 106.00 C | 105.95 C | 105.95 C | 105.53 C | 106.06 C |
+| Model error, row model_agreement (at most 1 C) | 0.011 C | 0.017 C | 0.034 C | 0.018 C | 0.003 C |
 | Warning trip, rising, model | 80.88 C | 80.84 C | 80.84 C | 80.44 C | 81.00 C |
 | Hysteresis, shutdown and warning, model | 5.57 C, 5.60 C | 5.57 C, 5.60 C | 5.56 C, 5.59 C | 5.56 C, 5.59 C | 5.56 C, 5.59 C |
 | Shift of the shutdown and warning trips from the dropped resistor TC | +1.13 C, +0.71 C | +1.13 C, +0.71 C | +1.13 C, +0.71 C | +1.12 C, +0.70 C | +1.13 C, +0.71 C |
@@ -272,13 +266,13 @@ The shift is about half of what the model gave while it read TC1 from the card's
 
 The largest terms are K (1.15 C, the M4/M1 mirror and Rs/R1), the loop offset (0.97 C), the comparator offset (0.59 C), dVBE at 105 C (0.44 C) and gamma (0.43 C). The sum taken as independent reads high because the loop offset moves VBE3 and L moves with K in the same samples.
 
-Every part of the specification is built. The open items are listed in `signoff/pending` with their reasons, and CI prints the list: VREF's peak, the locked rows that can't run on the macro's flat extraction, the comparator simulated from its schematic in signoff/notis.toml, and the supply current's stretch row at fast, 125 C.
+Every part of the specification is built. The open items are listed in `signoff/pending` with their reasons, and CI prints the list: VREF's peak, the comparator's block benches on its schematic in signoff/notis.toml, and the supply current's stretch row at fast, 125 C.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the main job, the whole circuit's trips at the typical corner, after drawing the core (about 3 minutes):
+Run the main job, the whole circuit's trips at the typical corner, on the drawn macro's flat extraction, after drawing every block and the macro:
 
     make main
 
@@ -290,9 +284,9 @@ Run the tests and the whole sign-off (this is what CI runs):
 
     make check
 
-Three configurations are signed off side by side. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn core's row, each with its locked limits. In both, the blocks are simulated from their own extractions and joined by the schematic circuits/notis.spice, except that signoff/notis.toml simulates the comparator from its schematic. With the comparator extracted each trip run takes 4 % to 18 % longer (the five corners of notis_core against those of notis in the CI script's run on 3ba81a4), and an earlier cut took CI past its two hours, so the 35 trip runs of that configuration keep the schematic while CI's margin is small (signoff/pending). signoff/notis_macro.toml lists the drawn macro too: it checks the macro's DRC, LVS, extraction and LEF, and its own rows hold both trips, both hystereses and the supply current on the macro's flat extraction, wires between the blocks included. signoff extracts a listed top cell flat, so a bench on it holds none of the leaves that the locked rows name, and those rows can't run on the macro; signoff/pending says so.
+Two configurations are signed off side by side, each with its locked limits. signoff/notis.toml holds the specification's rows of the whole circuit, and signoff/notis_core.toml the drawn row with the DRC, LVS and extraction of every block and of the macro, and the macro's LEF. Both list the top cell notis with its layout, so every bench that holds the whole circuit runs on the macro's flat extraction, every block and the wires between them. The block benches of signoff/notis.toml run on their leaves' own extractions, but the comparator's run on its schematic, because on its extraction the model bench's DC sweep met a false branch of the filter resistors' body at slow (signoff/pending). signoff rewrites the node paths of a deck to the flat extraction's names (xdut.xbgr.e2 becomes xdut.xbgr_e2); the command benches (the whole circuit with its logic, the trim search and the model) read their bench files into one deck and rename the paths themselves when the cells' netlist holds the flat macro (notis/ngspice.py). The drawn row needs the rising shutdown trip alone, so signoff/notis_core.toml's trip bench runs that one search (benches/trip_shutdown.sp).
 
-The CI script on a clean clone of commit 3ba81a4 took 2843 s (47 minutes) on this design machine's 8 cores, against the 30 minutes that CI aims at. Side by side, notis spent 2342 s on its rows and 487 s on its planted faults, notis_core 582 s on its row and notis_macro 430 s on its rows. The project's CI took 6515 s on commit b24b688, whose work differs only in the start-up and model benches. That is 2.3 times as long, and leaves a small margin to CI's limit of two hours. Most of the time is the trip bench of notis, 35 runs of the whole circuit (five corners and 30 samples, each run four searches of at most nine transients), then its trim bench (30 runs), the supply, supply-step, power-up and dip benches and the whole-circuit bench with its logic, and the trip runs of the other two configurations on the extracted comparator and the flat macro.
+The CI script on a clean clone of commit e27e185 took 1646 s (27 minutes) on this design machine's 8 cores, within the 30 minutes that CI aims at; `make signoff` prints each configuration's time. Side by side, notis took 1638 s, 1366 s on its rows and 271 s on its planted faults, and notis_core 117 s, 98 s on its row. The CI script on 3ba81a4, with the leaves extracted apart, a third configuration for the macro and all four searches in the drawn row, took 2843 s here, and the project's CI took 6515 s on b24b688. Most of the time is the trip bench of notis, 35 runs of the whole circuit (five corners and 30 samples, each run four searches of at most nine transients), then its trim bench (30 runs), the supply, supply-step, power-up and dip benches and the whole-circuit bench with its logic.
 
 `make BENCH CORNER=slow` runs one bench at one corner (`SAMPLES=30` adds the mismatch samples of its rows). `make logic`, `make flow` and `make cosim` run the logic bench and reset test, the OpenROAD flow, and the Icarus build for d_cosim. `make views` writes the Verilog views, and `make model-view` runs the behavioural model's bench. Five targets make the runs recorded above outside CI: `make mismatch-seed7`, `make trim-codes`, `make crossings`, `make model-spread` and `make plots` (the datasheet's plots).
 
@@ -307,6 +301,6 @@ The CI script on a clean clone of commit 3ba81a4 took 2843 s (47 minutes) on thi
 | tb/ | The logic's testbench, its cycle model, the reset test, the d_cosim wrapper and the script that runs the first three, and the behavioural model's bench with its script |
 | flow/ | The OpenROAD flow script, its config.mk, the constraints and the per-corner timing read |
 | layout/ | One Magic script for each drawn block, and the procedures they share |
-| signoff/ | The three sign-off configurations, the locked limits and the pending list |
+| signoff/ | The two sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, the cases that the project writes (tests/cases) and the planted faults (tests/faults) |
 | doc/ | Datasheet, design review table, design failures, the plots with their script, and the layout pictures with theirs |

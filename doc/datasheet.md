@@ -1,6 +1,6 @@
 # NOTIS over-temperature monitor
 
-NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 26.2 uA at 1.8 V and 27 C (tt), and at most 43.9 uA over the corners, the supply range and temperature.
+NOTIS is an over-temperature monitor hard macro for SKY130 (sky130A, 1.8 V devices). It raises WARN when the die passes 80 C and SHDN when it passes 105 C, untrimmed, from 1.62 V to 1.98 V and from -40 C to 125 C. Each flag has about 5.5 C of hysteresis. Four static trim pins move the shutdown trip in steps of about 1.39 C, and the macro draws 26.2 uA at 1.8 V and 27 C (tt), and at most 43.9 uA over the corners, the supply range and temperature as simulated; ngspice drops the resistor body TC, so a part draws more when hot, since the core current rises as the resistors fall.
 
 A bandgap core holds a 1:8 pair of pnp_05v5 devices at equal current through pfet_01v8 mirrors, and a two-stage Miller op-amp closes the loop through the mirror gate (PG). The core current is PTAT. A mirrored copy of it through a string of the core's own resistor unit gives VPTAT, which rises by 1.60 mV/C, and a third branch through R2 and Q3 gives a reference VREF near 1.11 V. A start-up cell biases the op-amp while VREF is low, so that the op-amp pulls PG down itself and the core rises once, and it also decides VALID. A res_xhigh_po ladder divides VREF into four taps, TSH and TSL for shutdown and TWH and TWL for warning. Two continuous-time comparators hold VPTAT against the taps. While a flag is low its comparator compares VPTAT with the upper tap (TSH or TWH), and once the flag rises it switches to the lower tap (TSL or TWL), which gives the hysteresis. Each comparator low-passes the difference of its inputs with a 13 us filter, so that steps on the supply do not move a flag. A third output, VALID, is high only while the flags can be trusted, and while it is low both flags are forced high. The trip is a ratio of resistors and mirrors plus one VBE, and does not depend on the absolute resistance.
 
@@ -46,52 +46,49 @@ Unless a row says otherwise, the figures hold over the five signed-off corners: 
 
 | Run | Command | Commit |
 |---|---|---|
-| CI | The CI script on a clean clone: the three sign-off configurations side by side, 30 mismatch samples of the default draw (seed 1) | 3ba81a4 |
+| CI | The CI script on a clean clone: the two sign-off configurations side by side, 30 mismatch samples of the default draw (seed 1) | e27e185 |
 | Seed 7 | `make mismatch-seed7`, 30 mismatch samples under seed 7 | 6fd95c8, before VALID and the held filter |
 | Trim codes | `make trim-codes` | 165b71f, before VALID and the held filter |
 | Plots | `make plots`, with VALUES set to the values.csv of the CI script's run on 3ba81a4 for the histogram | f3129cb |
 | Views | `signoff sim signoff/notis.toml views`, the behavioural model's bench in Icarus | c7e8086 |
 
-The Source column names the configuration whose run gave the figure. In notis, the specification's rows, the bandgap core, the op-amp, the ladder and the start-up are simulated from their extracted layouts (capacitance only) and the comparators from their schematic, joined by the top-level schematic. With the comparators extracted each trip run takes up to 18 % longer, which CI's two hours cannot yet spare (see the README's Sign-off section). In notis_core, the drawn core's row, every block is extracted. In notis_macro, the macro's own rows, the whole macro is extracted flat at tt, with the wires between the blocks. "Extracted core" names the older runs before VALID, with the core, the op-amp and the ladder extracted and the rest as schematics.
+The Source column names the configuration whose run gave the figure. In notis, the specification's rows, every bench that holds the whole circuit runs on the drawn macro's flat extraction (capacitance only), every block and the wires between them; the block benches run on their leaves' own extractions, but the comparator's block benches (its offset and input pair, the loop's phase margin and the model's comparator deck) on its schematic, named "Comparator schematic" where a row is the comparator's own. In notis_core, the drawn row, the rising shutdown trip runs on the same flat extraction. "Extracted core" names the older runs before VALID, with the core, the op-amp and the ladder extracted and the rest as schematics.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification | Run | Source |
 |---|---|---|---|---|---|---|---|---|
-| Shutdown trip, rising | Untrimmed | 105.53 | 106.00 | 106.07 | C | 93 to 117 | CI | notis |
-| Shutdown trip, rising, every block extracted | Untrimmed | 105.53 | 106.00 | 106.06 | C | 93 to 117 | CI | notis_core |
-| Shutdown trip, rising, macro | Untrimmed, tt | | 106.00 | | C | 93 to 117 (the project's own row) | CI | notis_macro |
-| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 104.23 | 105.93 | 107.76 | C | 93 to 117 | CI | notis |
+| Shutdown trip, rising | Untrimmed | 105.53 | 106.00 | 106.06 | C | 93 to 117 | CI | notis |
+| Shutdown trip, rising, drawn row | Untrimmed | 105.53 | 106.00 | 106.06 | C | 93 to 117 | CI | notis_core |
+| Shutdown trip, rising, mismatch | tt, 30 samples, seed 1 | 103.00 | 106.18 | 108.14 | C | 93 to 117 | CI | notis |
 | Shutdown trip, rising, mismatch | tt, 30 samples, seed 7 | 103.25 | 106.06 | 108.51 | C | 93 to 117 | Seed 7 | Extracted core |
 | Warning trip, rising | Untrimmed | 80.46 | 80.90 | 81.00 | C | 68 to 92 | CI | notis |
-| Warning trip, rising, macro | Untrimmed, tt | | 80.90 | | C | 68 to 92 (the project's own row) | CI | notis_macro |
-| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.59 | 80.74 | 82.65 | C | 68 to 92 | CI | notis |
+| Warning trip, rising, mismatch | tt, 30 samples, seed 1 | 78.11 | 81.26 | 83.88 | C | 68 to 92 | CI | notis |
 | Shutdown hysteresis | | 5.54 | 5.55 | 5.55 | C | 3 to 8 | CI | notis |
-| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.47 | 5.56 | 5.65 | C | 3 to 8 | CI | notis |
-| Warning hysteresis | | 5.57 | 5.62 | 5.62 | C | 3 to 8 | CI | notis |
-| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.55 | 5.63 | 5.75 | C | 3 to 8 | CI | notis |
-| Shutdown trip shift | 1.62 V to 1.98 V, magnitude | 0.079 | 0.115 | 0.127 | C | at most 1.5 | CI | notis |
+| Shutdown hysteresis, mismatch | tt, 30 samples, seed 1 | 5.47 | 5.55 | 5.64 | C | 3 to 8 | CI | notis |
+| Warning hysteresis | | 5.61 | 5.62 | 5.62 | C | 3 to 8 | CI | notis |
+| Warning hysteresis, mismatch | tt, 30 samples, seed 1 | 5.48 | 5.62 | 5.75 | C | 3 to 8 | CI | notis |
+| Shutdown trip shift | 1.62 V to 1.98 V, magnitude | 0.081 | 0.115 | 0.127 | C | at most 1.5 | CI | notis |
 | Shutdown trip step | One trim code, tt | | 1.39 | | C | | Trim codes | Extracted core |
-| Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 13.1 | 16.0 | 22.1 | us | at most 50; at most 25 (the project's own) | CI | notis |
-| Reference peak | Same ramp | 1.125 | 1.341 | 1.463 | V | at most 1.2 (the project's own), open at tt, fast and fs | CI | notis |
-| VALID release | Same ramp | 21.5 | 31.8 | 43.8 | us | at most 45 (the project's own) | CI | notis |
-| VPTAT less the worse upper tap at VALID's release, against its final value | Same ramp | -0.01 | 0.01 | 0.11 | mV | within 0.5 (the project's own) | CI | notis |
-| Flags valid | Same ramp | 8.9 | 31.9 | 44.0 | us | at most 50 | CI | notis |
-| Flag above its trip, lowest after the ramp | Power-ups with the die at 109, 97.5 and 84 C | 0.9998 | 0.9999 | | VDD | at least 0.9 (the project's own) | CI | notis |
-| Flag below its trip valid | Power-ups with the die at 97.5, 84 and 72 C | 23.6 | 28.9 | 34.7 | us | at most 50 (the project's own) | CI | notis |
-| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | 0.999 | 1.000 | | VDD | at least 0.5 (the project's own) | CI | notis |
+| Reference settling to 1 % | 10 us ramp to 1.62 V, from the start of the ramp | 13.1 | 16.1 | 22.0 | us | at most 50; at most 25 (the project's own) | CI | notis |
+| Reference peak | Same ramp | 1.123 | 1.341 | 1.462 | V | at most 1.2 (the project's own), open at tt, fast and fs | CI | notis |
+| VALID release | Same ramp | 21.5 | 31.8 | 43.9 | us | at most 45 (the project's own) | CI | notis |
+| VPTAT less the worse upper tap at VALID's release, against its final value | Same ramp | -0.14 | -0.02 | 0.09 | mV | within 0.5 (the project's own) | CI | notis |
+| Flags valid | Same ramp | 9.0 | 32.0 | 44.1 | us | at most 50 | CI | notis |
+| Flag above its trip, lowest after the ramp | Power-ups with the die at 109, 97.5 and 84 C | 0.9994 | 0.9996 | | VDD | at least 0.9 (the project's own) | CI | notis |
+| Flag below its trip valid | Power-ups with the die at 97.5, 84 and 72 C | 23.7 | 29.1 | 34.7 | us | at most 50 (the project's own) | CI | notis |
+| SHDN while the supply is above 1.2 V, lowest | Dips to 1.3, 0.9 and 0.5 V, 20 us, 1 us edges, 112 C | 0.999 | 0.999 | | VDD | at least 0.5 (the project's own) | CI | notis |
 | VALID above half the supply at the bottom of a dip | Same dips at 112 C and -40 C | 0 | 0 | 0 | us | 0 (the project's own) | CI | notis |
-| Flags right after the supply returns | Same dips | 18.9 | 23.4 | 28.9 | us | at most 50 (the project's own) | CI | notis |
+| Flags right after the supply returns | Same dips | 19.0 | 23.6 | 29.0 | us | at most 50 (the project's own) | CI | notis |
 | Loop phase margin | Tian's method at PG | 68.1 | 77.4 | 86.5 | deg | at least 50 | CI | notis |
 | Supply current | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 | CI | notis |
-| Supply current, macro | 1.8 V, 27 C, tt | | 26.2 | | uA | at most 40 (the project's own row) | CI | notis_macro |
-| Supply current over the corners | 1.62 V and 1.98 V, -40 C and 125 C, every corner | 17.4 | | 43.9 | uA | at most 40 (the project's own stretch row), missed at fast, 125 C | CI | notis |
+| Supply current over the corners | 1.62 V and 1.98 V, -40 C and 125 C, every corner, as simulated; ngspice drops the resistor body TC, so a part draws more when hot, since the core current rises as the resistors fall | 17.4 | | 43.9 | uA | at most 40 (the project's own stretch row), missed at fast, 125 C | CI | notis |
 | Whole circuit with its logic does its job | Power-up at -40 C and 125 C, state-started run at 92.5 C with a trim write, dip to 0.5 V at 112 C, notis_ctrl in Icarus beside it | 1 | 1 | 1 | | 1 | CI | notis |
-| Comparator systematic offset | Shutdown and warning | | 0.04 | 0.15 | mV | -0.5 to 0.5 (the project's own) | CI | Schematic |
-| Comparator input pair, VSD less VDSAT | Worse device | 126 | 309 | 426 | mV | at least 50 (the project's own) | CI | Schematic |
+| Comparator systematic offset | Shutdown and warning | | 0.04 | 0.15 | mV | -0.5 to 0.5 (the project's own) | CI | Comparator schematic |
+| Comparator input pair, VSD less VDSAT | Worse device | 126 | 309 | 426 | mV | at least 50 (the project's own) | CI | Comparator schematic |
 | Flag changes under supply steps | ±20 mV, 100 ns edges, each flag at mid-band in each state | 0 | 0 | 0 | | 0 (the project's own) | CI | notis |
-| Model shutdown trip against the transistors | Magnitude, rising | 0.001 | 0.011 | 0.033 | C | at most 1 | CI | Model and notis |
+| Model shutdown trip against the transistors | Magnitude, rising | 0.003 | 0.011 | 0.034 | C | at most 1 | CI | Model and notis |
 | Shutdown trip shift from the resistor TC that ngspice drops | Added back by the model, rising | 1.12 | 1.13 | 1.13 | C | | CI | Model |
 | Comparator input noise, rms | At the rising shutdown trip, .noise with 4kTR added by hand | 72 | 74 | 92 | uV | | CI | Model, estimate |
-| Shutdown trip after one-point trim (stretch) | 30 samples, magnitude of the error | 0.01 | | 0.68 | C | within 2 | CI | notis |
+| Shutdown trip after one-point trim (stretch) | 30 samples, magnitude of the error | 0.03 | | 0.66 | C | within 2 | CI | notis |
 | Logic bench failures, reset unknowns | | | 0, 0 | | | 0 | CI | RTL in Icarus |
 | Routed logic, DRC violations | sky130hd | | 0 | | | 0 | CI | OpenROAD flow |
 | Setup and hold slack, slow corner, 5 % derate | ss, -40 C, 1.60 V | | 19.37, 0.63 | | ns | at least 0 | CI | OpenROAD flow |
@@ -109,7 +106,7 @@ The noise figures are estimates from .noise, with 4kTR of the comparator's input
 
 ![Histograms of the rising trips under mismatch](trip_histogram.png)
 
-*Figure 2. Rising warning and shutdown trips of the 30 mismatch samples at tt, seed 1, with the specification's limits dashed, from the CI script's run on 3ba81a4, drawn by doc/plots.py. The second draw of seed 7 gave 103.25 C to 108.51 C for the shutdown trip (table above).*
+*Figure 2. Rising warning and shutdown trips of the 30 mismatch samples at tt, seed 1, with the specification's limits dashed, from the CI script's run on 3ba81a4, with the leaves extracted apart, drawn by doc/plots.py. The run on e27e185, on the flat macro, drew other samples under the same seed (table above). The second draw of seed 7 gave 103.25 C to 108.51 C for the shutdown trip (table above).*
 
 ![Power-up at the slow corner](startup_slow.png)
 

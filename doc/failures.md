@@ -107,3 +107,4 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **Node paths built at run time missed the flat names.** signoff rewrites v(xdut.xbgr.e2) to v(xdut.xbgr_e2) where the path is written out or ends in a variable after the instance, but not a path held whole in a loop variable (xbgr.e2 in a foreach list) or with the instance in a variable (x{$flag}). The trip search now loops over each block's nodes apart and names each comparator's ref in full. The same loops stood in the guards of the start-up, supply-step, whole-circuit and trim benches, and the supply-step bench built its comparator's path from the flag's name; once these benches ran on the flat macro ngspice stopped them with 'RHS invalid'. They now loop and name the same way. signoff does not rewrite the decks that a command bench writes itself, so the project's runner reads their bench files into one deck and renames the paths when the cells' netlist holds the flat macro (notis/ngspice.py).
 - **The extracted comparator slowed CI and moved the taps at VALID's release.** Each filter resistor is drawn as 14 units, and each unit's body and heads add nodes and a behavioural resistor to the netlist. A trip run with the comparator extracted took 444 s against 323 s with its schematic at tt, and in a CI run on 3ee7577 the trip runs at slow and sf passed 30 minutes under the load of three configurations side by side. With the comparator extracted the startup bench read 3.68 mV at slow and 1.00 mV at fast for VPTAT less TSH at VALID's release, against -0.01 mV to 0.11 mV with its schematic. signoff/notis.toml now simulates the comparator from its schematic, and the drawn core's row and the macro's rows from its extraction. The tap error was the bench's. Read at half the supply, the point fell inside VALID's edge, which couples into the taps through the hold switches' gates, and trapezoidal integration rang on the taps after it (0.92 mV at fast when read before the edge). The bench now reads before VALID's last rise passes a tenth of the supply and is integrated by Gear, and the error reads -0.10 mV to 0.12 mV at the five corners with the comparator extracted and -0.008 mV to 0.11 mV with its schematic (the startup bench at each corner on b24b688's circuits). Every whole-circuit bench of signoff/notis.toml now runs on the macro's flat extraction, the comparators included, and the CI script on a clean clone of f171812 took 2013 s, against 3474 s on 1a709ba with the comparator's schematic.
 - **The model's sweep of the extracted comparator met a false branch at slow.** With the comparator's own extraction in the model bench, the DC sweep of warn_fall at slow left the rails on all four tries (REF at 2.7 V and -0.9 V, REF_FILTERED from -1.1 V to 3.5 V), in the CI script's run on a clean clone of f171812, and on ten tries in a rerun of that deck with more tries allowed. The filter chain carries no DC current, so Newton can park it on the body's false branch in the step where the state turns; the schematic, of the same units, crosses cleanly at that corner. The comparator's block benches (comp_block, loop and the model's comparator deck) simulate its schematic again, and the whole-circuit benches simulate both comparators extracted within the macro (signoff/pending).
+- **The supply current's maximum over the corners was stated as a part's.** The datasheet, the README and signoff/pending gave 43.9 uA at fast, 1.98 V, 125 C with no caveat. It is ngspice's operating point, which drops res_xhigh_po's body TC, and the core current is dVBE over those resistors, so a part draws more when hot; the model corrected the trips for the TC but not the current. Each place that gives the maximum now says it is as simulated and why a part draws more.
