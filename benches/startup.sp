@@ -36,20 +36,7 @@ while ($good = 0) and ($attempt lt 4)
   op
   let top = nominal_vdd + 0.05
   let outside = 0
-  * Each block's nodes in a loop of their own, so that the paths still name nets in a
-  * flat extraction of the whole macro, where xbgr.e2 becomes xbgr_e2.
-  foreach node vref vptat pg ibop va vb tsh tsl twh twl
-    let outside = outside + (v(xdut.{$node}) gt top) + (v(xdut.{$node}) lt -0.05)
-  end
-  foreach node e2 e3
-    let outside = outside + (v(xdut.xbgr.{$node}) gt top) + (v(xdut.xbgr.{$node}) lt -0.05)
-  end
-  foreach node fine20 base_fine
-    let outside = outside + (v(xdut.xladder.{$node}) gt top) + (v(xdut.xladder.{$node}) lt -0.05)
-  end
-  foreach node first mirror pbias tail
-    let outside = outside + (v(xdut.xopamp.{$node}) gt top) + (v(xdut.xopamp.{$node}) lt -0.05)
-  end
+.include benches/guard_nodes.inc
   let va_vb = v(xdut.va) - v(xdut.vb)
   let plausible = (abs(v(xdut.vref) - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
   let vref_settled = v(xdut.vref)

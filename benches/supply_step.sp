@@ -110,20 +110,7 @@ foreach flag shdn warn
       let va_vb = v(xdut.va) - v(xdut.vb)
       let top = $supply + 0.05
       let outside = 0
-      * Each block's nodes in a loop of their own, so that the paths still name nets in a
-      * flat extraction of the whole macro, where xbgr.e2 becomes xbgr_e2.
-      foreach node vref vptat pg ibop va vb tsh tsl twh twl
-        let outside = outside + (v(xdut.{$node}) gt top) + (v(xdut.{$node}) lt -0.05)
-      end
-      foreach node e2 e3
-        let outside = outside + (v(xdut.xbgr.{$node}) gt top) + (v(xdut.xbgr.{$node}) lt -0.05)
-      end
-      foreach node fine20 base_fine
-        let outside = outside + (v(xdut.xladder.{$node}) gt top) + (v(xdut.xladder.{$node}) lt -0.05)
-      end
-      foreach node first mirror pbias tail
-        let outside = outside + (v(xdut.xopamp.{$node}) gt top) + (v(xdut.xopamp.{$node}) lt -0.05)
-      end
+.include benches/guard_nodes.inc
       let plausible = (abs(vref_settled - $vref_powerup) lt 0.02 * $vref_powerup) * (abs(va_vb) lt 1e-3) * (outside = 0)
       set vref_settled = $&vref_settled
       if plausible gt 0

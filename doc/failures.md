@@ -102,9 +102,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 - **The model bench found no warning crossing at fs.** The CI run on b24b688 failed, and a sign-off of notis on a clean clone of that commit showed why. With the comparator's schematic of 14 filter units a resistor, the DC sweep of warn_rise left the rails at all four temperatures that the bench tries (REF's unit nodes near 3.6 kV). The reference chain carries no DC current, and in the step where the output turns, Newton moved its nodes onto the false branch of the body, whose resistance falls to zero hundreds of volts across a unit. A retried sweep now also starts its grid 10 uV further on, and warn_rise at fs is found at the second try (model error 0.0005 C at fs, `signoff sim signoff/notis.toml model --corner fs`). The first try is unchanged, so the other cases and corners read as before.
 
 - **The macro's rows could not run in the two locked configurations.** With notis listed with its layout, signoff extracts it flat, so the trip bench held notis and none of the leaves, and the drawn core's row (about notis_bgr) read "not measured". The locked limits now name notis in every whole-circuit row and in the drawn row, both configurations list notis with its layout, and the project's own rows on whole-circuit benches name notis too. The macro's own configuration, which stood in meanwhile, is gone.
-
 - **The ladder's base_fine lost its name in the macro's extraction.** The node lies between two resistors in series, which LVS merges, so signoff could not name it from the schematic, and the label inside the ladder does not survive the flattening. The trip bench's .ic on it was a syntax error. The top cell now labels it xladder_base_fine, as signoff names a flattened net (Magic refuses a "/" in a label).
-- **Node paths built at run time missed the flat names.** signoff rewrites v(xdut.xbgr.e2) to v(xdut.xbgr_e2) where the path is written out or ends in a variable after the instance, but not a path held whole in a loop variable (xbgr.e2 in a foreach list) or with the instance in a variable (x{$flag}). The trip search now loops over each block's nodes apart and names each comparator's ref in full. The same loops stood in the guards of the start-up, supply-step, whole-circuit and trim benches, and the supply-step bench built its comparator's path from the flag's name; once these benches ran on the flat macro ngspice stopped them with 'RHS invalid'. They now loop and name the same way. signoff does not rewrite the decks that a command bench writes itself, so the project's runner reads their bench files into one deck and renames the paths when the cells' netlist holds the flat macro (notis/ngspice.py).
+- **Node paths built at run time missed the flat names.** signoff rewrites v(xdut.xbgr.e2) to v(xdut.xbgr_e2) where the path is written out or ends in a variable after the instance, but not a path held whole in a loop variable (xbgr.e2 in a foreach list) or with the instance in a variable (x{$flag}). The trip search now loops over each block's nodes apart and names each comparator's ref in full. The same loops stood in the guards of the start-up, supply-step, whole-circuit and trim benches, and the supply-step bench built its comparator's path from the flag's name; once these benches ran on the flat macro ngspice stopped them with 'RHS invalid'. The five guards now read one file of those loops, benches/guard_nodes.inc, and the supply-step bench names each comparator in full. signoff does not rewrite the decks that a command bench writes itself, so the project's runner reads their bench files into one deck and renames the paths when the cells' netlist holds the flat macro (notis/ngspice.py).
 - **The extracted comparator slowed CI and moved the taps at VALID's release.** Each filter resistor is drawn as 14 units, and each unit's body and heads add nodes and a behavioural resistor to the netlist. A trip run with the comparator extracted took 444 s against 323 s with its schematic at tt, and in a CI run on 3ee7577 the trip runs at slow and sf passed 30 minutes under the load of three configurations side by side. With the comparator extracted the startup bench read 3.68 mV at slow and 1.00 mV at fast for VPTAT less TSH at VALID's release, against -0.01 mV to 0.11 mV with its schematic. signoff/notis.toml now simulates the comparator from its schematic, and the drawn core's row and the macro's rows from its extraction. The tap error was the bench's. Read at half the supply, the point fell inside VALID's edge, which couples into the taps through the hold switches' gates, and trapezoidal integration rang on the taps after it (0.92 mV at fast when read before the edge). The bench now reads before VALID's last rise passes a tenth of the supply and is integrated by Gear, and the error reads -0.10 mV to 0.12 mV at the five corners with the comparator extracted and -0.008 mV to 0.11 mV with its schematic (the startup bench at each corner on b24b688's circuits). Every whole-circuit bench of signoff/notis.toml now runs on the macro's flat extraction, the comparators included, and the CI script on a clean clone of f171812 took 2013 s, against 3474 s on 1a709ba with the comparator's schematic.
 - **The model's sweep of the extracted comparator met a false branch at slow.** With the comparator's own extraction in the model bench, the DC sweep of warn_fall at slow left the rails on all four tries (REF at 2.7 V and -0.9 V, REF_FILTERED from -1.1 V to 3.5 V), in the CI script's run on a clean clone of f171812, and on ten tries in a rerun of that deck with more tries allowed. The filter chain carries no DC current, so Newton can park it on the body's false branch in the step where the state turns; the schematic, of the same units, crosses cleanly at that corner. The comparator's block benches (comp_block, loop and the model's comparator deck) simulate its schematic again, and the whole-circuit benches simulate both comparators extracted within the macro (signoff/pending).
 - **The supply current's maximum over the corners was stated as a part's.** The datasheet, the README and signoff/pending gave 43.9 uA at fast, 1.98 V, 125 C with no caveat. It is ngspice's operating point, which drops res_xhigh_po's body TC, and the core current is dVBE over those resistors, so a part draws more when hot; the model corrected the trips for the TC but not the current. Each place that gives the maximum now says it is as simulated and why a part draws more.
